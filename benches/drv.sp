@@ -1,0 +1,216 @@
+Vetsel DRV of the critical row: DC butterflies, then stepped retention codes in transient
+
+.include macro_fixture.inc
+.include ../cells/vetsel_macro.spice
+
+* BUTTERFLY FORCING
+* Used only for the DC butterflies; altered to 1e15 ohm before the transient. The array supply is
+* forced at each level, and each node of row 15 in turn from the sweep source.
+vlevel level 0 dc 0.3
+rlevel xm.vdda level 1e15
+vsw sw 0 dc 0
+rq0 xm.xarr.xr15c0.q sw 1e15
+rqb0 xm.xarr.xr15c0.qb sw 1e15
+rq1 xm.xarr.xr15c1.q sw 1e15
+rqb1 xm.xarr.xr15c1.qb sw 1e15
+rq2 xm.xarr.xr15c2.q sw 1e15
+rqb2 xm.xarr.xr15c2.qb sw 1e15
+rq3 xm.xarr.xr15c3.q sw 1e15
+rqb3 xm.xarr.xr15c3.qb sw 1e15
+rq4 xm.xarr.xr15c4.q sw 1e15
+rqb4 xm.xarr.xr15c4.qb sw 1e15
+rq5 xm.xarr.xr15c5.q sw 1e15
+rqb5 xm.xarr.xr15c5.qb sw 1e15
+rq6 xm.xarr.xr15c6.q sw 1e15
+rqb6 xm.xarr.xr15c6.qb sw 1e15
+rq7 xm.xarr.xr15c7.q sw 1e15
+rqb7 xm.xarr.xr15c7.qb sw 1e15
+rq8 xm.xarr.xr15c8.q sw 1e15
+rqb8 xm.xarr.xr15c8.qb sw 1e15
+rq9 xm.xarr.xr15c9.q sw 1e15
+rqb9 xm.xarr.xr15c9.qb sw 1e15
+rq10 xm.xarr.xr15c10.q sw 1e15
+rqb10 xm.xarr.xr15c10.qb sw 1e15
+rq11 xm.xarr.xr15c11.q sw 1e15
+rqb11 xm.xarr.xr15c11.qb sw 1e15
+rq12 xm.xarr.xr15c12.q sw 1e15
+rqb12 xm.xarr.xr15c12.qb sw 1e15
+rq13 xm.xarr.xr15c13.q sw 1e15
+rqb13 xm.xarr.xr15c13.qb sw 1e15
+rq14 xm.xarr.xr15c14.q sw 1e15
+rqb14 xm.xarr.xr15c14.qb sw 1e15
+rq15 xm.xarr.xr15c15.q sw 1e15
+rqb15 xm.xarr.xr15c15.qb sw 1e15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* BUTTERFLIES
+* In power-down the wordlines and bitlines sit at VSS, the bias of retention.
+alter rlevel 1e-3
+let level = 0.020
+while level < 0.600
+  set lv = "$&level"
+  let step = level / 40
+  set sv = "$&step"
+  let mv = floor(1000 * level + 0.5)
+  set mvs = "$&mv"
+  alter vlevel dc = $&level
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alter rq$c 1e-3
+    alter rqb$c 1e15
+  end
+  dc vsw 0 $lv $sv
+  wrdata bf_q_{$mvs}.txt v(xm.xarr.xr15c0.qb) v(xm.xarr.xr15c1.qb) v(xm.xarr.xr15c2.qb) v(xm.xarr.xr15c3.qb) v(xm.xarr.xr15c4.qb) v(xm.xarr.xr15c5.qb) v(xm.xarr.xr15c6.qb) v(xm.xarr.xr15c7.qb) v(xm.xarr.xr15c8.qb) v(xm.xarr.xr15c9.qb) v(xm.xarr.xr15c10.qb) v(xm.xarr.xr15c11.qb) v(xm.xarr.xr15c12.qb) v(xm.xarr.xr15c13.qb) v(xm.xarr.xr15c14.qb) v(xm.xarr.xr15c15.qb)
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alter rq$c 1e15
+    alter rqb$c 1e-3
+  end
+  dc vsw 0 $lv $sv
+  wrdata bf_qb_{$mvs}.txt v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
+  let level = level + 0.016
+end
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rqb$c 1e15
+end
+alter rlevel 1e15
+
+* STEPPED CODES
+shell python3 $ROOT/benches/drv_codes.py
+load codes1.raw
+set codes1 = ( $&codes )
+load codes0.raw
+set codes0 = ( $&codes )
+echo "stepped codes pattern 1: $codes1"
+echo "stepped codes pattern 0: $codes0"
+
+* TRANSIENT
+save vdd rdy xm.vdda v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
+let now = 200n
+stop when time > $&now
+tran 20p 2m 0 20n
+let vddv = v(vdd)[length(time) - 1]
+alter vclr dc = $&vddv
+let now = now + 1.2u
+delete all
+stop when time > $&now
+resume
+alter vpd dc = 0
+let now = now + 100n
+delete all
+stop when time > $&now
+resume
+alter vclr dc = 0
+let t_ramp = now
+let waiting = 1
+while waiting
+  let now = now + 500n
+  delete all
+  stop when time > $&now
+  resume
+  if v(rdy)[length(time) - 1] > vddv / 2
+    let waiting = 0
+  end
+  if now - t_ramp > 20u
+    let waiting = 0
+  end
+end
+alter vaddr0 dc = $&vddv
+alter vaddr1 dc = $&vddv
+alter vaddr2 dc = $&vddv
+alter vaddr3 dc = $&vddv
+
+foreach pattern 1 0
+  if $pattern = 1
+    set codes = ( $codes1 )
+  else
+    set codes = ( $codes0 )
+  end
+  foreach code $codes
+    * write the pattern into row 15
+    let lv = $pattern * vddv
+    alter vdin0 dc = $&lv
+    alter vdin1 dc = $&lv
+    alter vdin2 dc = $&lv
+    alter vdin3 dc = $&lv
+    alter vwe dc = $&vddv
+    let g = 0
+    while g < 4
+      let lv = (g - 2 * floor(g / 2)) * vddv
+      alter vcsel0 dc = $&lv
+      let lv = floor(g / 2) * vddv
+      alter vcsel1 dc = $&lv
+      let now = now + 10n
+      delete all
+      stop when time > $&now
+      resume
+      alter vclk dc = $&vddv
+      let now = now + 10n
+      delete all
+      stop when time > $&now
+      resume
+      alter vclk dc = 0
+      let g = g + 1
+    end
+    alter vwe dc = 0
+
+    * retention at the code: settle, then the 20 us hold
+    let rest = $code
+    let b = 0
+    while b < 5
+      set bs = "$&b"
+      let lv = (rest - 2 * floor(rest / 2)) * vddv
+      alter vcode{$bs} dc = $&lv
+      let rest = floor(rest / 2)
+      let b = b + 1
+    end
+    let now = now + 20n
+    delete all
+    stop when time > $&now
+    resume
+    let t_hold = now
+    alter vret dc = $&vddv
+    let now = now + 24u
+    delete all
+    stop when time > $&now
+    resume
+    alter vret dc = 0
+    let t_restore = now
+
+    * restore and wait for RDY
+    let waiting = 1
+    while waiting
+      let now = now + 200n
+      delete all
+      stop when time > $&now
+      resume
+      if v(rdy)[length(time) - 1] > vddv / 2
+        let waiting = 0
+      end
+      if now - t_restore > 20u
+        let waiting = 0
+      end
+    end
+    let now = now + 200n
+    delete all
+    stop when time > $&now
+    resume
+    let last = length(time) - 1
+    let held = 0
+    let weight = 1
+    let col = 0
+    while col < 16
+      set cs = "$&col"
+      let bit = v(xm.xarr.xr15c{$cs}.q)[last] > v(xm.vdda)[last] / 2
+      let held = held + (bit eq $pattern) * weight
+      let weight = 2 * weight
+      let col = col + 1
+    end
+    echo "drv pattern $pattern code $code held $&held hold $&t_hold restore $&t_restore"
+  end
+end
+wrdata drv_q.txt v(xm.vdda) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
+.endc
+.end

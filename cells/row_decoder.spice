@@ -1,0 +1,68 @@
+.subckt row_decoder a0 a1 a2 a3 wlen allon wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vss
+
+* ADDRESS COMPLEMENTS
+xia0 a0 a0b vddp vss inv
+xia1 a1 a1b vddp vss inv
+xia2 a2 a2b vddp vss inv
+xia3 a3 a3b vddp vss inv
+xial allon allonb vddp vss inv
+
+* LOW PREDECODE, GATED BY WLEN
+* allon forces every predecode line high, so all wordlines rise together in clear mode
+xnl0 wlen a1b a0b nl0 vddp vss nand3
+xnl1 wlen a1b a0 nl1 vddp vss nand3
+xnl2 wlen a1 a0b nl2 vddp vss nand3
+xnl3 wlen a1 a0 nl3 vddp vss nand3
+xpl0 nl0 allonb pl0 vddp vss nand2
+xpl1 nl1 allonb pl1 vddp vss nand2
+xpl2 nl2 allonb pl2 vddp vss nand2
+xpl3 nl3 allonb pl3 vddp vss nand2
+
+* HIGH PREDECODE
+xnh0 a3b a2b nh0 vddp vss nand2
+xnh1 a3b a2 nh1 vddp vss nand2
+xnh2 a3 a2b nh2 vddp vss nand2
+xnh3 a3 a2 nh3 vddp vss nand2
+xph0 nh0 allonb ph0 vddp vss nand2
+xph1 nh1 allonb ph1 vddp vss nand2
+xph2 nh2 allonb ph2 vddp vss nand2
+xph3 nh3 allonb ph3 vddp vss nand2
+
+* ROW NAND
+* each predecode line fans out to four of these
+xr0 pl0 ph0 wlb0 vddp vss nand2
+xr1 pl1 ph0 wlb1 vddp vss nand2
+xr2 pl2 ph0 wlb2 vddp vss nand2
+xr3 pl3 ph0 wlb3 vddp vss nand2
+xr4 pl0 ph1 wlb4 vddp vss nand2
+xr5 pl1 ph1 wlb5 vddp vss nand2
+xr6 pl2 ph1 wlb6 vddp vss nand2
+xr7 pl3 ph1 wlb7 vddp vss nand2
+xr8 pl0 ph2 wlb8 vddp vss nand2
+xr9 pl1 ph2 wlb9 vddp vss nand2
+xr10 pl2 ph2 wlb10 vddp vss nand2
+xr11 pl3 ph2 wlb11 vddp vss nand2
+xr12 pl0 ph3 wlb12 vddp vss nand2
+xr13 pl1 ph3 wlb13 vddp vss nand2
+xr14 pl2 ph3 wlb14 vddp vss nand2
+xr15 pl3 ph3 wlb15 vddp vss nand2
+
+* WORDLINE DRIVERS
+* wp=3 meets the 0.6 ns rise into 32 access gates and 16 fF of wire at ss_cold
+xd0 wlb0 wl0 vddp vss inv wn=1.5 wp=3
+xd1 wlb1 wl1 vddp vss inv wn=1.5 wp=3
+xd2 wlb2 wl2 vddp vss inv wn=1.5 wp=3
+xd3 wlb3 wl3 vddp vss inv wn=1.5 wp=3
+xd4 wlb4 wl4 vddp vss inv wn=1.5 wp=3
+xd5 wlb5 wl5 vddp vss inv wn=1.5 wp=3
+xd6 wlb6 wl6 vddp vss inv wn=1.5 wp=3
+xd7 wlb7 wl7 vddp vss inv wn=1.5 wp=3
+xd8 wlb8 wl8 vddp vss inv wn=1.5 wp=3
+xd9 wlb9 wl9 vddp vss inv wn=1.5 wp=3
+xd10 wlb10 wl10 vddp vss inv wn=1.5 wp=3
+xd11 wlb11 wl11 vddp vss inv wn=1.5 wp=3
+xd12 wlb12 wl12 vddp vss inv wn=1.5 wp=3
+xd13 wlb13 wl13 vddp vss inv wn=1.5 wp=3
+xd14 wlb14 wl14 vddp vss inv wn=1.5 wp=3
+xd15 wlb15 wl15 vddp vss inv wn=1.5 wp=3
+.ends

@@ -1,0 +1,155 @@
+import math
+
+import numpy as np
+import pytest
+
+from vetsel import measure
+from vetsel.measure import MeasureError
+
+
+# EDGES
+
+def ramp_wave():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = np.clip((time - 2e-9) / 1e-9, 0, 1) - np.clip((time - 6e-9) / 1e-9, 0, 1)
+    return time, 1.8 * wave
+
+
+def test_crossings_known_edges():
+    time, wave = ramp_wave()
+    assert measure.crossings(time, wave, 0.9, "rise") == pytest.approx([2.5e-9], abs=1e-12)
+    assert measure.crossings(time, wave, 0.9, "fall") == pytest.approx([6.5e-9], abs=1e-12)
+
+
+def test_crossings_rejects_unknown_edge():
+    time, wave = ramp_wave()
+    with pytest.raises(MeasureError):
+        measure.crossings(time, wave, 0.9, "both")
+
+
+def test_access_time_takes_worst_in_either_order():
+    time = np.linspace(0, 20e-9, 2001)
+    clock = 1.8 * np.clip((time - 1e-9) / 0.1e-9, 0, 1)
+    fast = 1.8 * np.clip((time - 3e-9) / 0.1e-9, 0, 1)
+    slow = 1.8 - 1.8 * np.clip((time - 5e-9) / 0.1e-9, 0, 1)
+    outputs = {"dout0": fast, "dout1": slow}
+    edges = [(0.0, "dout0", "rise"), (0.0, "dout1", "fall")]
+    assert measure.access_time(time, clock, outputs, 1.8, edges) == pytest.approx(4.0e-9, abs=2e-12)
+    assert measure.access_time(time, clock, outputs, 1.8, edges[::-1]) == pytest.approx(4.0e-9, abs=2e-12)
+
+
+def test_access_time_fails_on_wrong_edge():
+    time = np.linspace(0, 20e-9, 2001)
+    clock = 1.8 * np.clip((time - 1e-9) / 0.1e-9, 0, 1)
+    rising = 1.8 * np.clip((time - 3e-9) / 0.1e-9, 0, 1)
+    with pytest.raises(MeasureError):
+        measure.access_time(time, clock, {"dout0": rising}, 1.8, [(0.0, "dout0", "fall")])
+
+
+def test_access_time_fails_on_missing_output():
+    time, wave = ramp_wave()
+    with pytest.raises(MeasureError):
+        measure.access_time(time, wave, {}, 1.8, [(0.0, "dout0", "rise")])
+
+
+# SUPPLY
+
+def test_energy_of_constant_power():
+    time = np.linspace(0, 10e-6, 101)
+    assert measure.energy(time, np.full(101, 1.8), np.full(101, 2e-6)) == pytest.approx(36e-12)
+
+
+def test_energy_rejects_unequal_arrays():
+    with pytest.raises(MeasureError):
+        measure.energy([0, 1, 2], [1, 1], [1, 1, 1])
+
+
+def test_settle_time_of_a_step_response():
+    time = np.linspace(0, 10e-6, 10001)
+    wave = 0.5 + 0.1 * np.exp(-time / 1e-6)
+    expected = 1e-6 * math.log(0.1 / 0.008)
+    assert measure.settle_time(time, wave, 0.5, 0.008) == pytest.approx(expected, rel=1e-2)
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, np.linspace(0, 1, 11), 0.0, 0.01)
+
+
+# BUTTERFLY
+
+def step_inverter(vdd, threshold, x):
+    return np.where(x < threshold, vdd, 0.0)
+
+
+def test_noise_margin_of_ideal_inverters_is_half_the_supply():
+    sweep = np.linspace(0, 1.0, 1001)
+    curve = step_inverter(1.0, 0.5, sweep)
+    lobe1, lobe0 = measure.butterfly_lobes(sweep, curve, sweep, curve)
+    assert lobe1 == pytest.approx(0.5, abs=0.01)
+    assert lobe0 == pytest.approx(0.5, abs=0.01)
+
+
+def test_skewed_inverters_give_unequal_lobes_in_both_orders():
+    sweep = np.linspace(0, 1.0, 1001)
+    # qb = f(q) switches at 0.3, q = g(qb) at 0.5: the state q high keeps the larger eye
+    lobe1, lobe0 = measure.butterfly_lobes(sweep, step_inverter(1.0, 0.3, sweep), sweep,
+                                           step_inverter(1.0, 0.5, sweep))
+    assert lobe1 == pytest.approx(0.5, abs=0.01)
+    assert lobe0 == pytest.approx(0.3, abs=0.01)
+    lobe1, lobe0 = measure.butterfly_lobes(sweep, step_inverter(1.0, 0.5, sweep), sweep,
+                                           step_inverter(1.0, 0.3, sweep))
+    assert lobe1 == pytest.approx(0.3, abs=0.01)
+    assert lobe0 == pytest.approx(0.5, abs=0.01)
+    assert measure.static_noise_margin(sweep, step_inverter(1.0, 0.5, sweep), sweep,
+                                       step_inverter(1.0, 0.3, sweep)) == pytest.approx(0.3, abs=0.01)
+
+
+def test_butterfly_rejects_short_curves():
+    with pytest.raises(MeasureError):
+        measure.butterfly_lobes([0, 1], [1, 0], [0, 1], [1, 0])
+
+
+def test_retention_voltage_interpolates_the_closing_lobe():
+    supplies = [0.10, 0.15, 0.20, 0.25]
+    lobes = [-0.02, -0.01, 0.01, 0.03]
+    assert measure.retention_voltage(supplies, lobes) == pytest.approx(0.175)
+    assert measure.retention_voltage(supplies[::-1], lobes[::-1]) == pytest.approx(0.175)
+
+
+def test_retention_voltage_at_the_floor_when_always_open():
+    assert measure.retention_voltage([0.1, 0.2], [0.01, 0.02]) == pytest.approx(0.1)
+
+
+def test_retention_voltage_fails_when_never_open():
+    with pytest.raises(MeasureError):
+        measure.retention_voltage([0.1, 0.2], [-0.01, -0.02])
+
+
+# TABLES
+
+def test_read_table(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" time v(a)\n 0.0 1.0\n 1e-9 2.0\n")
+    table = measure.read_table(path)
+    assert list(table["v(a)"]) == [1.0, 2.0]
+
+
+def test_read_table_garbled(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" time v(a)\n 0.0 1.0\n 1e-9 nonsense\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path)
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_read_table_short_row(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" time v(a)\n 0.0\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(path)

@@ -1,0 +1,1 @@
+"""Vetsel: power-up model, production DRV analysis and bench measurements."""
