@@ -1,7 +1,13 @@
 Vetsel DRV of the critical row: DC butterflies, then stepped retention codes in transient
 
 .include macro_fixture.inc
-.include ../cells/vetsel_macro.spice
+vclk clk_s 0 dc 0
+* MACRO
+xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 addr2 addr3 re we
++ csel0 csel1 din0 din1 din2 din3 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdy drv_macro
+.nodeset v(xm.reg_on)=0
+.nodeset v(xm.xcol0.q)=0 v(xm.xcol0.qb)={vdd} v(xm.xcol1.q)=0 v(xm.xcol1.qb)={vdd} v(xm.xcol2.q)=0 v(xm.xcol2.qb)={vdd} v(xm.xcol3.q)=0 v(xm.xcol3.qb)={vdd} v(xm.xcol4.q)=0 v(xm.xcol4.qb)={vdd} v(xm.xcol5.q)=0 v(xm.xcol5.qb)={vdd} v(xm.xcol6.q)=0 v(xm.xcol6.qb)={vdd} v(xm.xcol7.q)=0 v(xm.xcol7.qb)={vdd} v(xm.xcol8.q)=0 v(xm.xcol8.qb)={vdd} v(xm.xcol9.q)=0 v(xm.xcol9.qb)={vdd} v(xm.xcol10.q)=0 v(xm.xcol10.qb)={vdd} v(xm.xcol11.q)=0 v(xm.xcol11.qb)={vdd} v(xm.xcol12.q)=0 v(xm.xcol12.qb)={vdd} v(xm.xcol13.q)=0 v(xm.xcol13.qb)={vdd} v(xm.xcol14.q)=0 v(xm.xcol14.qb)={vdd} v(xm.xcol15.q)=0 v(xm.xcol15.qb)={vdd}
+.include drv_macro.inc
 
 * BUTTERFLY FORCING
 * Used only for the DC butterflies; altered to 1e15 ohm before the transient. The array supply is
@@ -43,21 +49,28 @@ rq15 xm.xarr.xr15c15.q sw 1e15
 rqb15 xm.xarr.xr15c15.qb sw 1e15
 
 .control
+* Pins are DC levels altered between stops, which the solver cannot see coming, so every advance
+* after a change first stops at 10 ps and then at doubling offsets to keep the steps short at edges.
 set num_threads=1
+let vddv = @vdd[dc]
+option itl1=500 itl2=500
 set wr_singlescale
 set wr_vecnames
 
 * BUTTERFLIES
-* In power-down the wordlines and bitlines sit at VSS, the bias of retention.
+* Taken in active mode before RDY: the wordlines are off and the bitlines clamped to VSS, the bias of
+* retention, with the periphery powered so the DC sweeps converge. The header and the forced array
+* supply simply meet, and the regulator stays off.
+alter vpd dc = 0
 alter rlevel 1e-3
-let level = 0.020
-while level < 0.600
-  set lv = "$&level"
-  let step = level / 40
+let supply_level = 0.084
+while supply_level < 0.600
+  set lv = "$&supply_level"
+  let step = supply_level / 40
   set sv = "$&step"
-  let mv = floor(1000 * level + 0.5)
+  let mv = floor(1000 * supply_level + 0.5)
   set mvs = "$&mv"
-  alter vlevel dc = $&level
+  alter vlevel dc = $&supply_level
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter rq$c 1e-3
     alter rqb$c 1e15
@@ -70,12 +83,13 @@ while level < 0.600
   end
   dc vsw 0 $lv $sv
   wrdata bf_qb_{$mvs}.txt v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
-  let level = level + 0.016
+  let supply_level = supply_level + 0.016
 end
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter rqb$c 1e15
 end
 alter rlevel 1e15
+alter vpd dc = $&vddv
 
 * STEPPED CODES
 shell python3 $ROOT/benches/drv_codes.py
@@ -90,15 +104,33 @@ echo "stepped codes pattern 0: $codes0"
 save vdd rdy xm.vdda v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
 let now = 200n
 stop when time > $&now
-tran 20p 2m 0 20n
+tran 20p 2m 0 100n
 let vddv = v(vdd)[length(time) - 1]
 alter vclr dc = $&vddv
+let edge = now
 let now = now + 1.2u
+let offset = 10p
+while edge + offset < now
+  let mark = edge + offset
+  delete all
+  stop when time > $&mark
+  resume
+  let offset = 2 * offset
+end
 delete all
 stop when time > $&now
 resume
 alter vpd dc = 0
+let edge = now
 let now = now + 100n
+let offset = 10p
+while edge + offset < now
+  let mark = edge + offset
+  delete all
+  stop when time > $&mark
+  resume
+  let offset = 2 * offset
+end
 delete all
 stop when time > $&now
 resume
@@ -106,11 +138,20 @@ alter vclr dc = 0
 let t_ramp = now
 let waiting = 1
 while waiting
+  let edge = now
   let now = now + 500n
+  let offset = 10p
+  while edge + offset < now
+    let mark = edge + offset
+    delete all
+    stop when time > $&mark
+    resume
+    let offset = 2 * offset
+  end
   delete all
   stop when time > $&now
   resume
-  if v(rdy)[length(time) - 1] > vddv / 2
+  if v(rdy)[length(time) - 1] gt vddv / 2
     let waiting = 0
   end
   if now - t_ramp > 20u
@@ -142,12 +183,30 @@ foreach pattern 1 0
       alter vcsel0 dc = $&lv
       let lv = floor(g / 2) * vddv
       alter vcsel1 dc = $&lv
+      let edge = now
       let now = now + 10n
+      let offset = 10p
+      while edge + offset < now
+        let mark = edge + offset
+        delete all
+        stop when time > $&mark
+        resume
+        let offset = 2 * offset
+      end
       delete all
       stop when time > $&now
       resume
       alter vclk dc = $&vddv
+      let edge = now
       let now = now + 10n
+      let offset = 10p
+      while edge + offset < now
+        let mark = edge + offset
+        delete all
+        stop when time > $&mark
+        resume
+        let offset = 2 * offset
+      end
       delete all
       stop when time > $&now
       resume
@@ -166,13 +225,31 @@ foreach pattern 1 0
       let rest = floor(rest / 2)
       let b = b + 1
     end
+    let edge = now
     let now = now + 20n
+    let offset = 10p
+    while edge + offset < now
+      let mark = edge + offset
+      delete all
+      stop when time > $&mark
+      resume
+      let offset = 2 * offset
+    end
     delete all
     stop when time > $&now
     resume
     let t_hold = now
     alter vret dc = $&vddv
+    let edge = now
     let now = now + 24u
+    let offset = 10p
+    while edge + offset < now
+      let mark = edge + offset
+      delete all
+      stop when time > $&mark
+      resume
+      let offset = 2 * offset
+    end
     delete all
     stop when time > $&now
     resume
@@ -182,18 +259,36 @@ foreach pattern 1 0
     * restore and wait for RDY
     let waiting = 1
     while waiting
+      let edge = now
       let now = now + 200n
+      let offset = 10p
+      while edge + offset < now
+        let mark = edge + offset
+        delete all
+        stop when time > $&mark
+        resume
+        let offset = 2 * offset
+      end
       delete all
       stop when time > $&now
       resume
-      if v(rdy)[length(time) - 1] > vddv / 2
+      if v(rdy)[length(time) - 1] gt vddv / 2
         let waiting = 0
       end
       if now - t_restore > 20u
         let waiting = 0
       end
     end
+    let edge = now
     let now = now + 200n
+    let offset = 10p
+    while edge + offset < now
+      let mark = edge + offset
+      delete all
+      stop when time > $&mark
+      resume
+      let offset = 2 * offset
+    end
     delete all
     stop when time > $&now
     resume
@@ -203,7 +298,7 @@ foreach pattern 1 0
     let col = 0
     while col < 16
       set cs = "$&col"
-      let bit = v(xm.xarr.xr15c{$cs}.q)[last] > v(xm.vdda)[last] / 2
+      let bit = v(xm.xarr.xr15c{$cs}.q)[last] gt v(xm.vdda)[last] / 2
       let held = held + (bit eq $pattern) * weight
       let weight = 2 * weight
       let col = col + 1
@@ -212,5 +307,6 @@ foreach pattern 1 0
   end
 end
 wrdata drv_q.txt v(xm.vdda) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
+quit
 .endc
 .end

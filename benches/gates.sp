@@ -7,5 +7,6 @@ xn a vdd y2 vdd 0 nand2
 .control
 set num_threads=1
 tran 10p 3n
+quit
 .endc
 .end

@@ -1,11 +1,22 @@
 Vetsel macro: clear, ramp, 16 reads, 64 writes of the complement, 16 reads
 
 .include macro_fixture.inc
+
+* CLOCK
+* Gated low until the key read's accesses, then 50 MHz. The first rising edge comes 17 us after PD
+* falls, after RDY at every corner; the sequencer checks RDY there.
+.param t_key = 15.2u
+.param t_clock = {t_key + 17u}
+vclk clk_s 0 pulse(0 {vdd} {t_clock} 100p 100p 9.9n 20n)
+* MACRO
+xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 addr2 addr3 re we
++ csel0 csel1 din0 din1 din2 din3 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdy vetsel_macro
 .include ../cells/vetsel_macro.spice
 
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save vdd clk rdy pd xm.vdda vdd#branch vvref#branch vibm#branch ibias vref dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
@@ -15,16 +26,24 @@ while r < 16
   save xm.xarr.xr{$rs}c0.q xm.xarr.xr{$rs}c1.q xm.xarr.xr{$rs}c2.q xm.xarr.xr{$rs}c3.q xm.xarr.xr{$rs}c4.q xm.xarr.xr{$rs}c5.q xm.xarr.xr{$rs}c6.q xm.xarr.xr{$rs}c7.q xm.xarr.xr{$rs}c8.q xm.xarr.xr{$rs}c9.q xm.xarr.xr{$rs}c10.q xm.xarr.xr{$rs}c11.q xm.xarr.xr{$rs}c12.q xm.xarr.xr{$rs}c13.q xm.xarr.xr{$rs}c14.q xm.xarr.xr{$rs}c15.q
   let r = r + 1
 end
+let vddv = @vdd[dc]
 
-* FIRST POWER-UP
-* The array is brought up once, so the measured window starts from an active array entering
-* power-down, as it does after a DRV test.
-let now = 200n
+* SCHEDULE
+* Mode pins and data are DC levels altered at stops. A stop lands on the first time step past its
+* time, up to 5 ns late, so every change is made 8 ns before a rising edge and every sample 9 ns
+* after one; only the clock, a pulse source, needs exact edges. The first power-up brings the
+* array up once, so the measured window starts from an active array entering power-down, as after
+* a DRV test. PD and CLR then rise together and the clear lasts 1.2 us.
+let t_first = 200n
+let t_window = 14.0u
+let clock_spec = @vclk[pulse]
+let t_clock = clock_spec[2]
+let t_key = t_clock - 17u
+let now = t_first
 stop when time > $&now
-tran 20p 80u 0 5n
-let vddv = v(vdd)[length(time) - 1]
+tran 20p 40u 0 5n
 alter vclr dc = $&vddv
-let now = now + 1u
+let now = t_first + 1.2u
 delete all
 stop when time > $&now
 resume
@@ -34,70 +53,30 @@ delete all
 stop when time > $&now
 resume
 alter vclr dc = 0
-let rdy_seen = 0
-let tpd = now - 100n
-while rdy_seen = 0
-  let now = now + 500n
-  delete all
-  stop when time > $&now
-  resume
-  if v(rdy)[length(time) - 1] > vddv / 2
-    let rdy_seen = 1
-  end
-  if now - tpd > 25u
-    let rdy_seen = 2
-  end
-end
-let now = now + 1u
+let now = t_window
 delete all
 stop when time > $&now
 resume
-
-* KEY READ
-* power-down, clear, ramp, RDY
-let t_window = now
 alter vpd dc = $&vddv
-let now = now + 1u
-delete all
-stop when time > $&now
-resume
 alter vclr dc = $&vddv
-let now = now + 1.2u
+let now = t_key
 delete all
 stop when time > $&now
 resume
-let t_clear_end = now
 alter vpd dc = 0
 let now = now + 100n
 delete all
 stop when time > $&now
 resume
 alter vclr dc = 0
-let rdy_seen = 0
-let timed_out = 0
-while rdy_seen = 0
-  let now = now + 200n
-  delete all
-  stop when time > $&now
-  resume
-  if v(rdy)[length(time) - 1] > vddv / 2
-    let rdy_seen = 1
-  end
-  if now - t_clear_end > 20u
-    let rdy_seen = 1
-    let timed_out = 1
-  end
-end
-let t_rdy = now - t_clear_end
-let vdda_rdy = v(xm.vdda)[length(time) - 1]
 
 * READ, WRITE THE COMPLEMENT, READ
-let cell1 = 0 * vector(256)
-let dout1 = 0 * vector(256)
-let cell2 = 0 * vector(256)
-let dout2 = 0 * vector(256)
+let first_cell = 0 * vector(256)
+let first_read = 0 * vector(256)
+let second_cell = 0 * vector(256)
+let second_read = 0 * vector(256)
 let written = 0 * vector(256)
-let t_reads = now
+let cycle = 0
 let phase = 0
 while phase < 3
   let r = 0
@@ -108,18 +87,22 @@ while phase < 3
       let groups = 4
     end
     while g < groups
-      let a0 = r - 2 * floor(r / 2)
-      let a1 = floor(r / 2) - 2 * floor(r / 4)
-      let a2 = floor(r / 4) - 2 * floor(r / 8)
-      let a3 = floor(r / 8) - 2 * floor(r / 16)
-      let lv = a0 * vddv
-      alter vaddr0 dc = $&lv
-      let lv = a1 * vddv
-      alter vaddr1 dc = $&lv
-      let lv = a2 * vddv
-      alter vaddr2 dc = $&lv
-      let lv = a3 * vddv
-      alter vaddr3 dc = $&lv
+      let rise = t_clock + 20n * cycle
+
+      * inputs, 8 ns before the rising edge
+      let now = rise - 8n
+      delete all
+      stop when time > $&now
+      resume
+      let rest = r
+      let bit = 0
+      while bit < 4
+        set bs = "$&bit"
+        let lv = (rest - 2 * floor(rest / 2)) * vddv
+        alter vaddr{$bs} dc = $&lv
+        let rest = floor(rest / 2)
+        let bit = bit + 1
+      end
       if phase = 1
         alter vre dc = 0
         alter vwe dc = $&vddv
@@ -127,114 +110,100 @@ while phase < 3
         alter vcsel0 dc = $&lv
         let lv = floor(g / 2) * vddv
         alter vcsel1 dc = $&lv
-        let b = 0
-        while b < 4
-          set bs = "$&b"
-          let k = 16 * r + 4 * g + b
-          let written[k] = 1 - dout1[k]
+        let bit = 0
+        while bit < 4
+          set bs = "$&bit"
+          let k = 16 * r + 4 * g + bit
+          let written[k] = 1 - first_read[k]
           let lv = written[k] * vddv
           alter vdin{$bs} dc = $&lv
-          let b = b + 1
+          let bit = bit + 1
         end
       else
         alter vre dc = $&vddv
         alter vwe dc = 0
       end
-      let now = now + 10n
+
+      * samples, 9 ns after the rising edge
+      let now = rise + 9n
       delete all
       stop when time > $&now
       resume
-      if r = 0
-        if g = 0
+      let last = length(time) - 1
+      if cycle = 0
+        let rdy_first = v(rdy)[last] gt vddv / 2
+        let vdda_access = v(xm.vdda)[last]
+      end
+      if phase ne 1
+        set rs = "$&r"
+        let c = 0
+        while c < 16
+          set cs = "$&c"
+          let k = 16 * r + c
+          let bit_read = v(dout{$cs})[last] gt vddv / 2
+          let bit_cell = v(xm.xarr.xr{$rs}c{$cs}.q)[last] gt v(xm.vdda)[last] / 2
           if phase = 0
-            let vdda_access = v(xm.vdda)[length(time) - 1]
+            let first_read[k] = bit_read
+            let first_cell[k] = bit_cell
+          else
+            let second_read[k] = bit_read
+            let second_cell[k] = bit_cell
           end
-        end
-      end
-      alter vclk dc = $&vddv
-      let now = now + 9.8n
-      delete all
-      stop when time > $&now
-      resume
-      if phase = 0
-        let c = 0
-        set rs = "$&r"
-        while c < 16
-          set cs = "$&c"
-          let last = length(time) - 1
-          let k = 16 * r + c
-          let dout1[k] = v(dout{$cs})[last] > vddv / 2
-          let cell1[k] = v(xm.xarr.xr{$rs}c{$cs}.q)[last] > v(xm.vdda)[last] / 2
           let c = c + 1
         end
       end
-      if phase = 2
-        let c = 0
-        set rs = "$&r"
-        while c < 16
-          set cs = "$&c"
-          let last = length(time) - 1
-          let k = 16 * r + c
-          let dout2[k] = v(dout{$cs})[last] > vddv / 2
-          let cell2[k] = v(xm.xarr.xr{$rs}c{$cs}.q)[last] > v(xm.vdda)[last] / 2
-          let c = c + 1
-        end
-      end
-      alter vclk dc = 0
-      let now = now + 200p
-      delete all
-      stop when time > $&now
-      resume
       if phase = 0
-        if r = 15
-          let t_reads_end = now
-        end
+        let t_reads_end = rise + 20n
       end
+      let cycle = cycle + 1
       let g = g + 1
     end
     let r = r + 1
   end
-  alter vre dc = 0
-  alter vwe dc = 0
   let phase = phase + 1
 end
-let now = now + 20n
+alter vre dc = 0
+alter vwe dc = 0
+let now = t_clock + 20n * cycle
 delete all
 stop when time > $&now
 resume
 
 * FIGURES
-let misread = mean(dout1 ne cell1) * 256
-let readback = mean((dout2 ne written) or (cell2 ne written)) * 256
-let errors = misread + readback + 256 * timed_out
-let ones_pct = 100 * mean(cell1)
-let t_rdy_us = t_rdy * 1e6
-let vdda_rdy_pct = 100 * vdda_rdy / vddv
+let half = vddv / 2
+meas tran t_rdy_key when v(rdy)=$&half rise=2
+let t_rdy_us = 1e6 * (t_rdy_key - t_key)
+let misread = 256 * mean(first_read ne first_cell)
+let readback = 256 * mean((second_read ne written) or (second_cell ne written))
+let errors = misread + readback + 256 * (1 - rdy_first)
+let ones_pct = 100 * mean(first_cell)
 let vdda_access_pct = 100 * vdda_access / vddv
 echo "errors = $&errors"
 echo "misread_bits = $&misread"
 echo "readback_errors = $&readback"
 echo "ones_pct = $&ones_pct"
 echo "t_rdy_us = $&t_rdy_us"
-echo "vdda_rdy_pct = $&vdda_rdy_pct"
 echo "vdda_access_pct = $&vdda_access_pct"
-echo "window marks $&t_window $&t_clear_end $&t_reads $&t_reads_end"
+echo "window marks $&t_window $&t_key $&t_rdy_key $&t_clock $&t_reads_end"
 let r = 0
 while r < 16
-  let row = 0
+  let row_cell = 0
+  let row_read = 0
   let weight = 1
   let c = 0
   while c < 16
-    let row = row + cell1[16 * r + c] * weight
+    let row_cell = row_cell + first_cell[16 * r + c] * weight
+    let row_read = row_read + second_read[16 * r + c] * weight
     let weight = 2 * weight
     let c = c + 1
   end
-  echo "power-up row $&r bits $&row"
+  echo "power-up row $&r bits $&row_cell read back $&row_read"
   let r = r + 1
 end
 let i_vdd = -1 * vdd#branch
 let i_vref = -1 * vvref#branch
 let i_ibias = vibm#branch
 wrdata supply.txt i_vdd v(vdd) i_vref v(vref) i_ibias v(ibias)
+quit
 .endc
 .end

@@ -10,8 +10,7 @@ rib ibias 0 100meg
 
 * CONTROL PINS
 * Each pin is a DC level, altered by the bench's sequencer, through 1 kohm into 50 fF of bench wire,
-* which gives edges of about 100 ps. The macro starts in power-down.
-vclk clk_s 0 dc 0
+* which gives edges of about 100 ps. The macro starts in power-down. Each bench drives clk_s itself.
 rclk clk_s clk 1k
 cclk clk 0 50f
 vpd pd_s 0 dc {vdd}
@@ -94,6 +93,3 @@ cdout14 dout14 0 20f
 cdout15 dout15 0 20f
 crdy rdy 0 20f
 
-* MACRO
-xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 addr2 addr3 re we
-+ csel0 csel1 din0 din1 din2 din3 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdy vetsel_macro

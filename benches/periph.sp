@@ -124,14 +124,17 @@ cdout dout 0 5f $ estimated wire to the pin
 .meas tran blb_zero find v(blb) when v(sae)='vdd/2' rise=3
 .meas tran split_mv param='min(bl_one-blb_one, blb_zero-bl_zero)*1000'
 
-* column charge over the read of a 1, precharge restore included
+* supply charge over the read of a 1, precharge restore included
 .meas tran q_col integ i(vpc) from=80n to=100n
 .meas tran e_col_read_fj param='-q_col*vdd*1e15'
+.meas tran q_dec integ i(vpd) from=80n to=100n
+.meas tran e_dec_read_fj param='-q_dec*vdd*1e15'
 
 .control
 set num_threads=1
-save v(wl8) v(wl14) v(wl10) v(clk) v(dout) v(xc10.q) v(bl) v(blb) v(sae) i(vpc)
+save v(wl8) v(wl14) v(wl10) v(clk) v(dout) v(xc10.q) v(bl) v(blb) v(sae) i(vpc) i(vpd)
 tran 20p 140n
+* Batch mode would run the analysis a second time and lose the param measures.
 quit
 .endc
 .end

@@ -74,24 +74,24 @@ cnbias nbias 0 100f
 
 * MEASUREMENTS
 .meas tran t_ramp trig v(pd) val='vdd/2' fall=1 targ v(vdda) val='0.95*vdd' rise=1 td=3.5u
-.meas tran t_ramp_us param='t_ramp*1e6'
 .meas tran vdda_low min v(vdda) from=4u to=25u
-.meas tran vdda_min_mv param='vdda_low*1e3'
 .meas tran vdda_high max v(vdda) from=25u to=29u
-.meas tran vdda_max_mv param='vdda_high*1e3'
 .meas tran vdda_at_rdy find v(vdda) when v(rdy)='vdd/2' rise=1 td=4u
-.meas tran rdy_vdda_pct param='vdda_at_rdy/vdd*100'
 .meas tran t_rdy trig v(pd) val='vdd/2' fall=1 targ v(rdy) val='vdd/2' rise=1 td=4u
-.meas tran t_rdy_us param='t_rdy*1e6'
 .meas tran i_pd avg i(vsup) from=2.5u to=2.95u
-.meas tran i_pd_na param='i_pd*1e9'
 .meas tran vdda_pd_high max v(vdda) from=1u to=3u
-.meas tran vdda_pd_max_mv param='vdda_pd_high*1e3'
 .meas tran q_pd_entry integ i(vsup) from=1u to=3u
-.meas tran e_pd_entry_pj param='q_pd_entry*vdd*1e12'
 .meas tran q_clear integ i(vsup) from=3u to=4u
-.meas tran e_clear_pj param='q_clear*vdd*1e12'
 .meas tran q_ramp integ i(vsup) from=4u to=22u
+.meas tran t_ramp_us param='t_ramp*1e6'
+.meas tran vdda_min_mv param='vdda_low*1e3'
+.meas tran vdda_max_mv param='vdda_high*1e3'
+.meas tran rdy_vdda_pct param='vdda_at_rdy/vdd*100'
+.meas tran t_rdy_us param='t_rdy*1e6'
+.meas tran i_pd_na param='i_pd*1e9'
+.meas tran vdda_pd_max_mv param='vdda_pd_high*1e3'
+.meas tran e_pd_entry_pj param='q_pd_entry*vdd*1e12'
+.meas tran e_clear_pj param='q_clear*vdd*1e12'
 .meas tran e_ramp_pj param='q_ramp*vdd*1e12'
 
 .control
@@ -99,5 +99,7 @@ set num_threads=1
 option method=gear
 save v(vdda) v(pd) v(rdy) i(vsup) v(xsup.header_gate) v(xsup.sense) v(hdr_on) v(clr) v(nbias)
 tran 5n 29u 0 20n
+* quit here: ngspice reruns the measures at exit otherwise, and param measures fail there
+quit
 .endc
 .end

@@ -1,78 +1,61 @@
 Vetsel read access: rows 15 and 14 written complementary, read 15, 14, 15
 
 .include macro_fixture.inc
+
+* CLOCK
+* gated low through the power-up, then 50 MHz from 17 us after PD falls
+vclk clk_s 0 pulse(0 {vdd} 18.4u 100p 100p 9.9n 20n)
+* MACRO
+xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 addr2 addr3 re we
++ csel0 csel1 din0 din1 din2 din3 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdy vetsel_macro
 .include ../cells/vetsel_macro.spice
 
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save vdd clk rdy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+let vddv = @vdd[dc]
+let clock_spec = @vclk[pulse]
+let t_clock = clock_spec[2]
 
 * POWER-UP
 let now = 200n
 stop when time > $&now
-tran 10p 40u 0 5n
-let vddv = v(vdd)[length(time) - 1]
+tran 10p 19u 0 5n
 alter vclr dc = $&vddv
-let now = now + 1.2u
+let now = 1.4u
 delete all
 stop when time > $&now
 resume
-let t_ramp = now
 alter vpd dc = 0
-let now = now + 100n
+let now = 1.5u
 delete all
 stop when time > $&now
 resume
 alter vclr dc = 0
-let waiting = 1
-while waiting
-  let now = now + 500n
-  delete all
-  stop when time > $&now
-  resume
-  if v(rdy)[length(time) - 1] > vddv / 2
-    let waiting = 0
-  end
-  if now - t_ramp > 20u
-    let waiting = 0
-  end
-end
 
 * CYCLES
 * Rows 15 and 14 get complementary patterns (1 in even columns of row 15), then are read 15, 14, 15,
-* so the second and third reads move every output both ways.
-let cycles = 11
-let kind = 0 * vector(11)
-let row = 0 * vector(11)
-let group = 0 * vector(11)
-let n = 0
-while n < 8
-  let kind[n] = 1
-  let row[n] = 15 - floor(n / 4)
-  let group[n] = n - 4 * floor(n / 4)
-  let n = n + 1
-end
-let row[8] = 15
-let row[9] = 14
-let row[10] = 15
-let n = 0
-while n < cycles
-  let r = row[n]
-  let lv = (r - 2 * floor(r / 2)) * vddv
-  alter vaddr0 dc = $&lv
-  let lv = (floor(r / 2) - 2 * floor(r / 4)) * vddv
-  alter vaddr1 dc = $&lv
-  let lv = (floor(r / 4) - 2 * floor(r / 8)) * vddv
-  alter vaddr2 dc = $&lv
-  let lv = (floor(r / 8) - 2 * floor(r / 16)) * vddv
-  alter vaddr3 dc = $&lv
-  if kind[n] = 1
+* so the second and third reads move every output both ways. Inputs change 8 ns before each
+* rising edge, in the clock-low phase.
+let cycle = 0
+while cycle < 11
+  let now = t_clock + 20n * cycle - 8n
+  delete all
+  stop when time > $&now
+  resume
+  let last = length(time) - 1
+  if cycle = 0
+    let rdy_first = v(rdy)[last] gt vddv / 2
+  end
+  if cycle lt 8
+    let r = 15 - floor(cycle / 4)
+    let g = cycle - 4 * floor(cycle / 4)
     alter vre dc = 0
     alter vwe dc = $&vddv
-    let g = group[n]
     let lv = (g - 2 * floor(g / 2)) * vddv
     alter vcsel0 dc = $&lv
     let lv = floor(g / 2) * vddv
@@ -84,32 +67,31 @@ while n < cycles
     alter vdin2 dc = $&even
     alter vdin3 dc = $&odd
   else
+    let r = 15 - (cycle eq 9)
     alter vre dc = $&vddv
     alter vwe dc = 0
   end
-  let now = now + 10n
-  delete all
-  stop when time > $&now
-  resume
-  if n = 9
-    echo "read edge $&now"
+  let rest = r
+  let bit = 0
+  while bit < 4
+    set bs = "$&bit"
+    let lv = (rest - 2 * floor(rest / 2)) * vddv
+    alter vaddr{$bs} dc = $&lv
+    let rest = floor(rest / 2)
+    let bit = bit + 1
   end
-  if n = 10
-    echo "read edge $&now"
-  end
-  alter vclk dc = $&vddv
-  let now = now + 10n
-  delete all
-  stop when time > $&now
-  resume
-  alter vclk dc = 0
-  let n = n + 1
+  let cycle = cycle + 1
 end
-alter vre dc = 0
-let now = now + 10n
+let now = t_clock + 20n * cycle
 delete all
 stop when time > $&now
 resume
+let t_second = t_clock + 20n * 9 - 1n
+let t_third = t_clock + 20n * 10 - 1n
+echo "read edge $&t_second"
+echo "read edge $&t_third"
+echo "rdy_first = $&rdy_first"
 wrdata access.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+quit
 .endc
 .end

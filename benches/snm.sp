@@ -132,5 +132,6 @@ alter rq15 1e15
 alter rqb15 1e-3
 dc vsw 0 2.0 0.005
 wrdata snm_qb.txt v(xarr.xr15c0.q) v(xarr.xr15c1.q) v(xarr.xr15c2.q) v(xarr.xr15c3.q) v(xarr.xr15c4.q) v(xarr.xr15c5.q) v(xarr.xr15c6.q) v(xarr.xr15c7.q) v(xarr.xr15c8.q) v(xarr.xr15c9.q) v(xarr.xr15c10.q) v(xarr.xr15c11.q) v(xarr.xr15c12.q) v(xarr.xr15c13.q) v(xarr.xr15c14.q) v(xarr.xr15c15.q)
+quit
 .endc
 .end

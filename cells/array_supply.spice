@@ -25,40 +25,41 @@ xbias_ground nbias shutdown vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * HEADER AND MILLER RAMP
 * 2/0.5 header: about 90 uA fully on, a few pA off at ff_hot
 xheader vdda header_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller capacitor sets the slope with the drive sink (VDDA slope = I/C)
-xmiller header_gate vdda sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* about 0.68 pF: with the drive sink sets the 10 us ramp at tt (VDDA slope = I/C)
+xmiller header_gate vdda sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xdrive_switch header_gate ramp drive_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1/8 mirror: about 0.1 uA, the ramp current
+* 1/8 mirror: about 0.12 uA, the ramp current
 xdrive_sink drive_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * GATE PRE-BIAS IN CLEAR
-* Replica is 7 times the header. At its 4 uA the header conducts two to three times the
-* ramp current, so VDDA steps up a little at the release rather than dipping. That current
-* flows into the clamp for the length of the clear.
+* Replica is 7 times the header. At its 2.4 uA the header conducts two to three times the
+* ramp current, so VDDA steps up a little at the release rather than dipping. Both currents
+* flow for the length of the clear.
 * The switch sits at the replica's source, where it has the full gate drive. A switch at
 * the drain would see a gate-source voltage near threshold and stall the pre-bias.
 xreplica_supply replica_source replica_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreplica header_gate header_gate replica_source vdd sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xreplica_switch header_gate replica replica_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 4/1 mirror: about 4 uA pulls the gate from VDD to threshold in about 0.2 us; the short
+* 4/1 mirror: about 2.4 uA pulls the gate from VDD to threshold in about 0.3 us; the short
 * channel keeps the gate load on nbias small so the bias returns quickly after power-down
 xreplica_sink replica_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * HEADER TURN-OFF
-* Power-down raises the gate at about half the clamp current. The header then stays on only
-* for about 100 ns against the clamp, and VDDA never rises while the gate finishes its swing.
+* Power-down raises the gate with about half the clamp current. VDDA then falls while the
+* gate finishes its swing and never kicks above VDD. The Miller capacitor holds the header
+* partly on through that 0.2 us descent, which costs about 6 pJ.
 * 0.42/1: 6 to 17 uA over the corners
 xoff_fast header_gate bias_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Retention entry raises the gate on a mirrored current, so the kick through the Miller
 * capacitor stays below the retention sink.
 xrelease_switch release_bias release release_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2/4 mirror: about 0.4 uA
+* 2/4 mirror: about 0.47 uA
 xrelease_sink release_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrelease_diode release_bias release_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrelease_park release_bias release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 3/2 against the 1/2 diode: about 1 uA into the gate
-xrelease_out header_gate release_bias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 6/2 against the 1/2 diode: about 1.5 uA into the gate, half the retention sink
+xrelease_out header_gate release_bias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * VDDA CLAMP
 * The clamp comes on with PD but releases about 100 ns after PD falls, once the wordlines of
@@ -68,7 +69,7 @@ xhold_set hold pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0
 xhold_switch hold pd_n hold_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1/4 mirror: about 0.2 uA
 xhold_sink hold_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 20 fF
+* about 20 fF: with the 0.2 uA sink it gives the release delay
 xhold_cap hold vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xnor_clamp pd hold clamp_n vdd vss nor2 l=0.5
 xinv_clamp clamp_n clamp vdd vss inv l=0.5
@@ -80,7 +81,7 @@ xinv_strong strong_n strong vdd vss inv l=0.5
 xclamp_strong vdda strong vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BITLINE CLAMPS
-* minimum devices: each sinks tens of uA, far more than 16 cells give up in a clear
+* minimum devices: about 0.2 mA each, far more than 16 cells give up in a clear
 xbl0 bl0 blclamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbl1 bl1 blclamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbl2 bl2 blclamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -119,7 +120,9 @@ xblb15 blb15 blclamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * reference and sense currents it trips when VDD - VDDA is near nVt ln(10) in subthreshold,
 * which follows 5 % of VDD over the corners to first order.
 xref_diode sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_park sense_bias detect vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak, so the sense gate rises over about 0.1 us. A sharp step on this large gate made the
+* solver show a false 1 V dip of VDDA at ff_hot with a 20 ns step limit.
+xref_park sense_bias detect vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xref_switch sense_bias detect ref_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1/4 mirror: about 0.2 uA reference
 xref_sink ref_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

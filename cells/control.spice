@@ -3,14 +3,14 @@
 + pd_s clr_s hdr_on blclamp reg_on ret_s vddp vdd vss
 
 * ALWAYS-ON MODE DECODE
-* Long channels keep these gates under a nanoampere at ff_hot; they are the only logic left powered in
-* power-down.
+* These gates stay powered in power-down. No PMOS here is shorter than 0.25 um, because a 0.15 um
+* pfet_01v8 leaks about 30 nA/um at ff_hot against under 1 pA/um at 0.25 um.
 xipd pd pdb vdd vss inv wn=0.42 wp=0.42 l=0.5
-xpds pdb pd_s vdd vss inv wn=0.84 wp=1.68 l=0.15
+xpds pdb pd_s vdd vss inv wn=0.84 wp=1.68 l=0.25
 xicl clr clrb vdd vss inv wn=0.42 wp=0.42 l=0.5
-xcls clrb clr_s vdd vss inv wn=0.42 wp=0.84 l=0.15
+xcls clrb clr_s vdd vss inv wn=0.42 wp=0.84 l=0.25
 xallon_n pd clr allon_n vdd vss nand2 wn=0.42 wp=0.42 l=0.5
-xallon allon_n allon vdd vss inv wn=0.84 wp=1.68 l=0.15
+xallon allon_n allon vdd vss inv wn=0.84 wp=1.68 l=0.25
 xhdr pd ret hdr_on vdd vss nor2 wn=0.42 wp=0.84 l=0.5
 
 * retention entry and the make-before-break exit: reg_on is set by ret and cleared only by rdy or pd,
@@ -30,13 +30,16 @@ xcd2 cd1 cd2 vdd vss inv wn=0.42 wp=0.42 l=1
 xcd3 cd2 cd3 vdd vss inv wn=0.42 wp=0.42 l=1
 xcd4 cd3 clamp_dly vdd vss inv wn=0.42 wp=0.42 l=1
 xclo clamp_req clamp_dly blclamp_n vdd vss nand2 wn=0.42 wp=0.42 l=0.5
-xclb blclamp_n blclamp vdd vss inv wn=0.84 wp=1.68 l=0.15
+xclb blclamp_n blclamp vdd vss inv wn=0.84 wp=1.68 l=0.25
 xpok clamp_req clamp_dly prech_ok vdd vss nor2 wn=0.42 wp=0.84 l=0.5
 
 * PERIPHERY POWER GATE
-* on in every mode but plain power-down; 40 um keeps the drop under 30 mV at the write's peak current
+* on in every mode but plain power-down; 60/0.25 keeps the drop under 30 mV at the write's peak
+* current and leaks about 50 pA at ff_hot
 xpgn pdb clr pg_on_n vdd vss nor2 wn=0.42 wp=0.84 l=0.5
-xpg vddp pg_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpg vddp pg_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* discharge: a gated periphery at VSS, not floating at a leakage level, keeps its outputs defined
+xpgd vddp pg_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * local decoupling for the read and write bursts, 2 pF
 xcpd vddp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
@@ -67,8 +70,9 @@ xacb acc_n acc vddp vss inv wn=0.84 wp=1.68
 xpre prech_ok acc_n pre_on_n vddp vss nand2
 xpreb pre_on_n pre_on vddp vss inv wn=0.84 wp=1.68
 xpren pre_on pre_n vddp vss inv wn=2.52 wp=5.04
-* wordlines follow the precharge release by two gate delays
-xwl1 acc wl_d1 vddp vss inv
+* wordlines follow the precharge release by two gate delays, and a read drops them as SAE fires so
+* the bitlines split by no more than the sense needs
+xwl1 acc sae_n wl_d1 vddp vss nand2
 xwl2 wl_d1 wlen vddp vss inv wn=0.84 wp=1.68
 
 * write enable for the whole access phase of a write cycle
@@ -88,23 +92,23 @@ xs2 s2n sel2 vddp vss inv
 xs3 s3n sel3 vddp vss inv
 
 * REPLICA TIMING
-* A replica bitline with the load of a real one is discharged by four cell-like stacks from a
-* replica wordline, so SAE fires when a real bitline has split by about a quarter of the replica's
-* swing, at every corner.
-xrwl wlen rwl_n vddp vss inv
-xrwld rwl_n rwl vddp vss inv wn=0.84 wp=1.68
-crwl rwl vss 16f
+* The replica wordline runs through the same four gates as a decoded wordline (predecode NAND3, its
+* allon NAND2, row NAND2, driver) into the load of a row, and two cell-like stacks discharge a
+* replica bitline with the load of a real one. SAE fires when the replica crosses the detector's
+* threshold, when a real bitline has moved by about half as much.
+xrw1 wlen vddp vddp rw1 vddp vss nand3
+xrw2 rw1 vddp rw2 vddp vss nand2
+xrw3 rw2 vddp rw3 vddp vss nand2
+xrw4 rw3 rwl vddp vss inv wn=1.5 wp=3
+* 16 fF of wire and the gates of 32 access devices
+crwl rwl vss 21f
 xrpre rbl pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * the stacks: access 0.42/0.18 over a pull-down 0.84/0.15 held on, as in a cell storing a 0
 xra0 rbl rwl rs0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd0 rs0 vddp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xra1 rbl rwl rs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd1 rs1 vddp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xra2 rbl rwl rs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd2 rs2 vddp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xra3 rbl rwl rs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd3 rs3 vddp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* the other twelve cells of the replica column are off and only load it
+* the other fourteen cells of the replica column are off and only load it
 xrl0 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrl1 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrl2 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -117,9 +121,15 @@ xrl8 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 p
 xrl9 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrl10 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrl11 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrl12 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrl13 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * estimated wire and the sense amplifier's input, as on a real bitline
 crbl rbl vss 14f
 xrdet rbl rfired vddp vss inv wn=0.42 wp=0.42
-xsae acc re_l rfired sae_n vddp vss nand3
+xrdetb rfired rbl_high vddp vss inv
+* SAE holds itself until the clock falls, because the replica stops near its threshold once the
+* wordlines drop
+xsaeh rbl_high sae_n fired vddp vss nand2
+xsae acc re_l fired sae_n vddp vss nand3
 xsaeb sae_n sae vddp vss inv wn=1.68 wp=3.36
 .ends

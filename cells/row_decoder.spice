@@ -1,14 +1,17 @@
 .subckt row_decoder a0 a1 a2 a3 wlen allon wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vss
 
 * ADDRESS COMPLEMENTS
+* default inverters, each drives two predecode gates
 xia0 a0 a0b vddp vss inv
 xia1 a1 a1b vddp vss inv
 xia2 a2 a2b vddp vss inv
 xia3 a3 a3b vddp vss inv
+* allon is slow on eight NAND inputs, but the clear mode is not timed
 xial allon allonb vddp vss inv
 
 * LOW PREDECODE, GATED BY WLEN
-* allon forces every predecode line high, so all wordlines rise together in clear mode
+* allon forces every predecode line high, so all wordlines rise together in clear mode.
+* Default gate sizes: a predecode line carries four row NAND inputs, about 7 fF.
 xnl0 wlen a1b a0b nl0 vddp vss nand3
 xnl1 wlen a1b a0 nl1 vddp vss nand3
 xnl2 wlen a1 a0b nl2 vddp vss nand3
@@ -29,7 +32,7 @@ xph2 nh2 allonb ph2 vddp vss nand2
 xph3 nh3 allonb ph3 vddp vss nand2
 
 * ROW NAND
-* each predecode line fans out to four of these
+* default NAND2 drives one wordline driver, 4.5 um of gate
 xr0 pl0 ph0 wlb0 vddp vss nand2
 xr1 pl1 ph0 wlb1 vddp vss nand2
 xr2 pl2 ph0 wlb2 vddp vss nand2

@@ -3,6 +3,7 @@
 * DATA DRIVERS
 * wd follows din and wdb its complement. Only the low side moves a bitline, because the
 * high side passes through an NMOS onto a bitline that is already precharged.
+* default inverters, one driver input each
 xid din dinb vddp vss inv
 xidd dinb dinbb vddp vss inv
 * 2 um pull-downs, in series with the mux, stay far stronger than the cell pull-up at sf_cold
@@ -11,6 +12,7 @@ xdwb dinbb wdb vddp vss inv wn=2 wp=0.84
 
 * MUX ENABLES
 * A mux gate is high only with both wen and its sel, so a read never sees the data nodes.
+* Default gates: an enable carries 4 um of mux gate and is not timing critical.
 xng0 sel0 wen ng0 vddp vss nand2
 xng1 sel1 wen ng1 vddp vss nand2
 xng2 sel2 wen ng2 vddp vss nand2
