@@ -1,20 +1,61 @@
 Vetsel DRV of the critical row: DC butterflies, then stepped retention codes in transient
 
 .include macro_fixture.inc
-vclk clk_s 0 dc 0
 * MACRO
 xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 addr2 addr3 re we
 + csel0 csel1 din0 din1 din2 din3 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdy drv_macro
-.nodeset v(xm.reg_on)=0
-.nodeset v(xm.xcol0.q)=0 v(xm.xcol0.qb)={vdd} v(xm.xcol1.q)=0 v(xm.xcol1.qb)={vdd} v(xm.xcol2.q)=0 v(xm.xcol2.qb)={vdd} v(xm.xcol3.q)=0 v(xm.xcol3.qb)={vdd} v(xm.xcol4.q)=0 v(xm.xcol4.qb)={vdd} v(xm.xcol5.q)=0 v(xm.xcol5.qb)={vdd} v(xm.xcol6.q)=0 v(xm.xcol6.qb)={vdd} v(xm.xcol7.q)=0 v(xm.xcol7.qb)={vdd} v(xm.xcol8.q)=0 v(xm.xcol8.qb)={vdd} v(xm.xcol9.q)=0 v(xm.xcol9.qb)={vdd} v(xm.xcol10.q)=0 v(xm.xcol10.qb)={vdd} v(xm.xcol11.q)=0 v(xm.xcol11.qb)={vdd} v(xm.xcol12.q)=0 v(xm.xcol12.qb)={vdd} v(xm.xcol13.q)=0 v(xm.xcol13.qb)={vdd} v(xm.xcol14.q)=0 v(xm.xcol14.qb)={vdd} v(xm.xcol15.q)=0 v(xm.xcol15.qb)={vdd}
 .include drv_macro.inc
 
-* BUTTERFLY FORCING
-* Used only for the DC butterflies; altered to 1e15 ohm before the transient. The array supply is
-* forced at each level, and each node of row 15 in turn from the sweep source.
-vlevel level 0 dc 0.3
+* BUTTERFLY PINS
+* Bench elements for the DC phase only. Each resistor is 1e15 ohm, open, outside it and 1 mohm
+* in it. The step source walks the array supply through the levels, and at each level the forced
+* node of every cell of row 15 from 0 to the level, up and down in turn, so one sweep covers
+* every level without a fresh operating point between them.
+vstep step 0 dc 0
+bvdda level 0 v = 0.084 + 0.016 * floor((v(step) + 0.5) / 21)
+bfrac frac 0 v = (v(step) - 21 * floor((v(step) + 0.5) / 21)) / 20
+bodd odd 0 v = floor((v(step) + 0.5) / 21) - 2 * floor((v(step) + 0.5) / 42)
+bsw sw 0 v = v(level) * (v(frac) + v(odd) * (1 - 2 * v(frac)))
 rlevel xm.vdda level 1e15
-vsw sw 0 dc 0
+* retention bias: wordline and both bitlines at VSS
+rwl xm.wl15 0 1e15
+rbl0 xm.bl0 0 1e15
+rblb0 xm.blb0 0 1e15
+rbl1 xm.bl1 0 1e15
+rblb1 xm.blb1 0 1e15
+rbl2 xm.bl2 0 1e15
+rblb2 xm.blb2 0 1e15
+rbl3 xm.bl3 0 1e15
+rblb3 xm.blb3 0 1e15
+rbl4 xm.bl4 0 1e15
+rblb4 xm.blb4 0 1e15
+rbl5 xm.bl5 0 1e15
+rblb5 xm.blb5 0 1e15
+rbl6 xm.bl6 0 1e15
+rblb6 xm.blb6 0 1e15
+rbl7 xm.bl7 0 1e15
+rblb7 xm.blb7 0 1e15
+rbl8 xm.bl8 0 1e15
+rblb8 xm.blb8 0 1e15
+rbl9 xm.bl9 0 1e15
+rblb9 xm.blb9 0 1e15
+rbl10 xm.bl10 0 1e15
+rblb10 xm.blb10 0 1e15
+rbl11 xm.bl11 0 1e15
+rblb11 xm.blb11 0 1e15
+rbl12 xm.bl12 0 1e15
+rblb12 xm.blb12 0 1e15
+rbl13 xm.bl13 0 1e15
+rblb13 xm.blb13 0 1e15
+rbl14 xm.bl14 0 1e15
+rblb14 xm.blb14 0 1e15
+rbl15 xm.bl15 0 1e15
+rblb15 xm.blb15 0 1e15
+* the lumped rows hold their 1, so their latch is no bistable node for the solver
+rlump xm.xarr.oqb 0 1e15
+* the gated periphery supply, singular for KLU with the macro unpowered
+rvddp xm.vddp 0 1e15
+* loop break of row 15
 rq0 xm.xarr.xr15c0.q sw 1e15
 rqb0 xm.xarr.xr15c0.qb sw 1e15
 rq1 xm.xarr.xr15c1.q sw 1e15
@@ -52,44 +93,54 @@ rqb15 xm.xarr.xr15c15.qb sw 1e15
 * Pins are DC levels altered between stops, which the solver cannot see coming, so every advance
 * after a change first stops at 10 ps and then at doubling offsets to keep the steps short at edges.
 set num_threads=1
-let vddv = @vdd[dc]
-option itl1=500 itl2=500
+option klu
 set wr_singlescale
 set wr_vecnames
+let vddv = @vdd[dc]
+let vrefv = @vvref[dc]
+let ibiasv = @iib[dc]
+let half = vddv / 2
 
 * BUTTERFLIES
-* Taken in active mode before RDY: the wordlines are off and the bitlines clamped to VSS, the bias of
-* retention, with the periphery powered so the DC sweeps converge. The header and the forced array
-* supply simply meet, and the regulator stays off.
+* The DC phase runs with the macro unpowered: VDD, VREF, IBIAS and PD at VSS, so the periphery
+* rests at VSS and costs the solver almost nothing. Powered, a point took about 113 iterations,
+* with gmin stepping wherever a gated supply floated or a latch of the open regulator loop
+* wandered. The cells see exactly the retention bias, because VDDA, WL15 and the bitlines are
+* pinned, and the cells' own wells sit on VDDA and VSS.
+alter vdd dc = 0
+alter vvref dc = 0
+alter vibs dc = 0
+alter iib dc = 0
 alter vpd dc = 0
 alter rlevel 1e-3
-let supply_level = 0.084
-while supply_level < 0.600
-  set lv = "$&supply_level"
-  let step = supply_level / 40
-  set sv = "$&step"
-  let mv = floor(1000 * supply_level + 0.5)
-  set mvs = "$&mv"
-  alter vlevel dc = $&supply_level
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alter rq$c 1e-3
-    alter rqb$c 1e15
-  end
-  dc vsw 0 $lv $sv
-  wrdata bf_q_{$mvs}.txt v(xm.xarr.xr15c0.qb) v(xm.xarr.xr15c1.qb) v(xm.xarr.xr15c2.qb) v(xm.xarr.xr15c3.qb) v(xm.xarr.xr15c4.qb) v(xm.xarr.xr15c5.qb) v(xm.xarr.xr15c6.qb) v(xm.xarr.xr15c7.qb) v(xm.xarr.xr15c8.qb) v(xm.xarr.xr15c9.qb) v(xm.xarr.xr15c10.qb) v(xm.xarr.xr15c11.qb) v(xm.xarr.xr15c12.qb) v(xm.xarr.xr15c13.qb) v(xm.xarr.xr15c14.qb) v(xm.xarr.xr15c15.qb)
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    alter rq$c 1e15
-    alter rqb$c 1e-3
-  end
-  dc vsw 0 $lv $sv
-  wrdata bf_qb_{$mvs}.txt v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
-  let supply_level = supply_level + 0.016
-end
+alter rwl 1e-3
+alter rlump 1e-3
+alter rvddp 1e-3
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rbl$c 1e-3
+  alter rblb$c 1e-3
+  alter rq$c 1e-3
+end
+save v(level) v(sw) v(xm.xarr.xr15c0.qb) v(xm.xarr.xr15c1.qb) v(xm.xarr.xr15c2.qb) v(xm.xarr.xr15c3.qb) v(xm.xarr.xr15c4.qb) v(xm.xarr.xr15c5.qb) v(xm.xarr.xr15c6.qb) v(xm.xarr.xr15c7.qb) v(xm.xarr.xr15c8.qb) v(xm.xarr.xr15c9.qb) v(xm.xarr.xr15c10.qb) v(xm.xarr.xr15c11.qb) v(xm.xarr.xr15c12.qb) v(xm.xarr.xr15c13.qb) v(xm.xarr.xr15c14.qb) v(xm.xarr.xr15c15.qb)
+dc vstep 0 482 1
+wrdata bf_q.txt v(level) v(sw) v(xm.xarr.xr15c0.qb) v(xm.xarr.xr15c1.qb) v(xm.xarr.xr15c2.qb) v(xm.xarr.xr15c3.qb) v(xm.xarr.xr15c4.qb) v(xm.xarr.xr15c5.qb) v(xm.xarr.xr15c6.qb) v(xm.xarr.xr15c7.qb) v(xm.xarr.xr15c8.qb) v(xm.xarr.xr15c9.qb) v(xm.xarr.xr15c10.qb) v(xm.xarr.xr15c11.qb) v(xm.xarr.xr15c12.qb) v(xm.xarr.xr15c13.qb) v(xm.xarr.xr15c14.qb) v(xm.xarr.xr15c15.qb)
+delete all
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rq$c 1e15
+  alter rqb$c 1e-3
+end
+save v(level) v(sw) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
+dc vstep 0 482 1
+wrdata bf_qb.txt v(level) v(sw) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
+delete all
+alter rlevel 1e15
+alter rwl 1e15
+alter rlump 1e15
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter rbl$c 1e15
+  alter rblb$c 1e15
   alter rqb$c 1e15
 end
-alter rlevel 1e15
-alter vpd dc = $&vddv
 
 * STEPPED CODES
 shell python3 $ROOT/benches/drv_codes.py
@@ -101,11 +152,34 @@ echo "stepped codes pattern 1: $codes1"
 echo "stepped codes pattern 0: $codes0"
 
 * TRANSIENT
+* It starts unpowered, as the DC phase left the macro, so its operating point is trivial and
+* no latch is left metastable by a failed one. VDDP stays pinned for that point only. The bench
+* then powers up into power-down, clears and ramps once. The DC plots go first, since a stop
+* is checked against the last plot's scale and would be dropped as lying in the past.
 save vdd rdy xm.vdda v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
-let now = 200n
+destroy all
+let now = 100n
 stop when time > $&now
 tran 20p 2m 0 100n
-let vddv = v(vdd)[length(time) - 1]
+alter rvddp 1e15
+alter vdd dc = $&vddv
+alter vpd dc = $&vddv
+alter vibs dc = $&vddv
+alter iib dc = $&ibiasv
+alter vvref dc = $&vrefv
+let edge = now
+let now = now + 1u
+let offset = 10p
+while edge + offset < now
+  let mark = edge + offset
+  delete all
+  stop when time > $&mark
+  resume
+  let offset = 2 * offset
+end
+delete all
+stop when time > $&now
+resume
 alter vclr dc = $&vddv
 let edge = now
 let now = now + 1.2u
@@ -135,29 +209,25 @@ delete all
 stop when time > $&now
 resume
 alter vclr dc = 0
-let t_ramp = now
-let waiting = 1
-while waiting
-  let edge = now
-  let now = now + 500n
-  let offset = 10p
-  while edge + offset < now
-    let mark = edge + offset
-    delete all
-    stop when time > $&mark
-    resume
-    let offset = 2 * offset
-  end
+let edge = now
+let now = now + 1u
+let offset = 10p
+while edge + offset < now
+  let mark = edge + offset
   delete all
-  stop when time > $&now
+  stop when time > $&mark
   resume
-  if v(rdy)[length(time) - 1] gt vddv / 2
-    let waiting = 0
-  end
-  if now - t_ramp > 20u
-    let waiting = 0
-  end
+  let offset = 2 * offset
 end
+delete all
+stop when time > $&now
+resume
+let limit = now + 20u
+delete all
+stop when v(rdy) > $&half
+stop when time > $&limit
+resume
+let now = time[length(time) - 1]
 alter vaddr0 dc = $&vddv
 alter vaddr1 dc = $&vddv
 alter vaddr2 dc = $&vddv
@@ -256,31 +326,9 @@ foreach pattern 1 0
     alter vret dc = 0
     let t_restore = now
 
-    * restore and wait for RDY
-    let waiting = 1
-    while waiting
-      let edge = now
-      let now = now + 200n
-      let offset = 10p
-      while edge + offset < now
-        let mark = edge + offset
-        delete all
-        stop when time > $&mark
-        resume
-        let offset = 2 * offset
-      end
-      delete all
-      stop when time > $&now
-      resume
-      if v(rdy)[length(time) - 1] gt vddv / 2
-        let waiting = 0
-      end
-      if now - t_restore > 20u
-        let waiting = 0
-      end
-    end
+    * restore and read
     let edge = now
-    let now = now + 200n
+    let now = now + 1u
     let offset = 10p
     while edge + offset < now
       let mark = edge + offset
@@ -289,6 +337,17 @@ foreach pattern 1 0
       resume
       let offset = 2 * offset
     end
+    delete all
+    stop when time > $&now
+    resume
+    let limit = now + 20u
+    delete all
+    stop when v(rdy) > $&half
+    stop when time > $&limit
+    resume
+    let now = time[length(time) - 1]
+    let edge = now
+    let now = now + 200n
     delete all
     stop when time > $&now
     resume

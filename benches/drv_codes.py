@@ -1,21 +1,29 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vetsel.drv import butterfly_drv, stepped_codes  # noqa: E402
-from vetsel.measure import read_table  # noqa: E402
+from vetsel.measure import MeasureError, read_table  # noqa: E402
 
-levels = sorted(int(path.stem.split("_")[-1]) for path in Path(".").glob("bf_q_*.txt"))
-if len(levels) < 2:
-    raise SystemExit("drv_codes: fewer than two butterfly levels")
-tables = {level: (read_table(f"bf_q_{level}.txt"), read_table(f"bf_qb_{level}.txt")) for level in levels}
+forced_q = read_table("bf_q.txt")
+forced_qb = read_table("bf_qb.txt")
+level_q = np.round(1e3 * forced_q["v(level)"])
+level_qb = np.round(1e3 * forced_qb["v(level)"])
+levels = sorted(int(level) for level in set(level_q))
+if len(levels) < 2 or sorted(int(level) for level in set(level_qb)) != levels:
+    raise MeasureError("drv_codes: the two butterfly sweeps do not cover the same levels")
 
+# BUTTERFLY DRV OF EACH CELL
 drvs = []
 for column in range(16):
     curves = {}
-    for level, (forced_q, forced_qb) in tables.items():
-        curves[level] = (1e3 * forced_q["v-sweep"], 1e3 * forced_q[f"v(xm.xarr.xr15c{column}.qb)"],
-                         1e3 * forced_qb["v-sweep"], 1e3 * forced_qb[f"v(xm.xarr.xr15c{column}.q)"])
+    for level in levels:
+        a = level_q == level
+        b = level_qb == level
+        curves[level] = (1e3 * forced_q["v(sw)"][a], 1e3 * forced_q[f"v(xm.xarr.xr15c{column}.qb)"][a],
+                         1e3 * forced_qb["v(sw)"][b], 1e3 * forced_qb[f"v(xm.xarr.xr15c{column}.q)"][b])
     drvs.append(butterfly_drv(levels, curves))
 
 with open("drv_butterfly.txt", "w") as table:
@@ -23,6 +31,8 @@ with open("drv_butterfly.txt", "w") as table:
     for column, (drv1, drv0) in enumerate(drvs):
         table.write(f"{column} {drv1:.3f} {drv0:.3f}\n")
 
+# CODES FOR THE TRANSIENT
+# ngspice loads them back as a one-vector ASCII raw file
 for pattern, index in ((1, 0), (0, 1)):
     codes = stepped_codes([drv[index] for drv in drvs])
     lines = ["Title: stepped codes", "Date: none", f"Plotname: codes{pattern}", "Flags: real",

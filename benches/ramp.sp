@@ -86,6 +86,7 @@ cnbias nbias 0 100f
 .meas tran t_ramp_us param='t_ramp*1e6'
 .meas tran vdda_min_mv param='vdda_low*1e3'
 .meas tran vdda_max_mv param='vdda_high*1e3'
+.meas tran vdda_over_mv param='(vdda_high-vdd)*1e3'
 .meas tran rdy_vdda_pct param='vdda_at_rdy/vdd*100'
 .meas tran t_rdy_us param='t_rdy*1e6'
 .meas tran i_pd_na param='i_pd*1e9'

@@ -53,3 +53,22 @@ def test_butterfly_drv_of_cells_whose_lobes_close_at_known_levels():
     drv1, drv0 = drv.butterfly_drv(levels, table)
     assert 100 < drv1 <= 150
     assert drv0 == pytest.approx(100)
+
+
+def step_curves(level, q_threshold, qb_threshold):
+    # step inverters: qb = f(q) switches at q_threshold, q = g(qb) at qb_threshold
+    sweep = np.linspace(0, level, 201)
+    return sweep, np.where(sweep < q_threshold, level, 0.0), sweep, np.where(sweep < qb_threshold, level, 0.0)
+
+
+def test_bistable_lobes_of_a_symmetric_cell_are_equal():
+    lobe1, lobe0 = drv.bistable_lobes(*step_curves(200.0, 100.0, 100.0))
+    assert lobe1 == pytest.approx(lobe0, rel=0.02)
+    assert lobe1 > 50
+
+
+def test_bistable_lobes_of_a_monostable_cell_hold_one_state():
+    # f never switches, so qb stays high and only q low is a state
+    lobe1, lobe0 = drv.bistable_lobes(*step_curves(200.0, 250.0, 100.0))
+    assert lobe1 == 0.0
+    assert lobe0 > 1.0

@@ -1,10 +1,76 @@
 """DRV of the critical row: butterfly DRVs, the stepped codes around them, the transient DRVs."""
+import math
+
 import numpy as np
 
-from vetsel.measure import MeasureError, butterfly_lobes, retention_voltage
+from vetsel.measure import MeasureError, retention_voltage
 from vetsel.production import CODES, FLOOR_MV, STEP_MV, code_mv
 
 NEAREST = 8
+GRID = 2001
+
+
+def bistable_lobes(forced_q, qb_of_q, forced_qb, q_of_qb):
+    """Sides of the two lobes of a butterfly, (lobe1, lobe0), each zero unless its state holds.
+
+    The states are the fixed points of q -> g(f(q)), where qb = f(q) is the first curve and
+    q = g(qb) the second. A stable point with q above qb holds a 1, one below holds a 0. With
+    two stable points a lobe is the largest square between its stable point and the metastable
+    one. A cell with a single state (near the DRV of its weaker state) gives no square for that
+    state, and half of |q - qb| at its one stable point for the other, which keeps that state
+    open in the interpolation. A plain largest square would count the open sliver that a
+    monostable butterfly still shows on each side as two lobes.
+    """
+    for array in (forced_q, qb_of_q, forced_qb, q_of_qb):
+        if np.asarray(array).size < 3:
+            raise MeasureError("a butterfly curve needs three points or more")
+
+    def sorted_curve(x, y):
+        x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+        order = np.argsort(x)
+        return x[order], y[order]
+
+    q_first, qb_first = sorted_curve(forced_q, qb_of_q)
+    qb_second, q_second = sorted_curve(forced_qb, q_of_qb)
+
+    # STATES
+    # The range reaches a little past both curves, so a stable point at a corner still shows as a
+    # crossing (it can even sit slightly above the level).
+    low, high = min(q_first[0], q_second.min()), max(q_first[-1], q_second.max())
+    margin = 1e-3 * (high - low)
+    q = np.linspace(low - margin, high + margin, GRID)
+    qb = np.interp(q, q_first, qb_first)
+    residue = np.interp(qb, qb_second, q_second) - q
+    above = residue > 0
+    crossing = np.nonzero(above[:-1] != above[1:])[0]
+    weight = residue[crossing] / (residue[crossing] - residue[crossing + 1])
+    q_fixed = q[crossing] + weight * (q[crossing + 1] - q[crossing])
+    u_fixed = (q_fixed - np.interp(q_fixed, q_first, qb_first)) / math.sqrt(2)
+    stable = above[crossing]
+    if not stable.any():
+        return 0.0, 0.0
+    u_stable, u_meta = u_fixed[stable], u_fixed[~stable]
+    if u_meta.size == 0:
+        u = float(u_stable[0])
+        return (abs(u) / math.sqrt(2), 0.0) if u > 0 else (0.0, abs(u) / math.sqrt(2))
+
+    # LOBES
+    def turned(x, y):
+        u, v = (x - y) / math.sqrt(2), (x + y) / math.sqrt(2)
+        order = np.argsort(u)
+        return u[order], v[order]
+
+    ua, va = turned(q_first, qb_first)
+    ub, vb = turned(q_second, qb_second)
+    lobes = [0.0, 0.0]
+    for u in u_stable:
+        side = 0 if u > 0 else 1
+        meta = u_meta[np.argmin(np.abs(u_meta - u))]
+        low, high = sorted((u, meta))
+        grid = np.linspace(max(low, ua[0], ub[0]), min(high, ua[-1], ub[-1]), GRID)
+        separation = np.abs(np.interp(grid, ub, vb) - np.interp(grid, ua, va))
+        lobes[side] = max(lobes[side], float(separation.max()) / math.sqrt(2))
+    return lobes[0], lobes[1]
 
 
 def butterfly_drv(levels_mv, curves, closed_mv=1.0):
@@ -14,7 +80,7 @@ def butterfly_drv(levels_mv, curves, closed_mv=1.0):
     closed_mv or less counts as closed, since two curves that meet at one point still give a
     sliver of separation between sweep points.
     """
-    lobes = [butterfly_lobes(*curves[level]) for level in levels_mv]
+    lobes = [bistable_lobes(*curves[level]) for level in levels_mv]
     drv1 = retention_voltage(levels_mv, [lobe[0] for lobe in lobes], floor=closed_mv)
     drv0 = retention_voltage(levels_mv, [lobe[1] for lobe in lobes], floor=closed_mv)
     return drv1, drv0

@@ -1,0 +1,74 @@
+Vetsel datasheet
+================
+
+Vetsel is a 256-bit SRAM PUF hard macro on SKY130. Every power-up starts from a cleared array, with
+the cells' nodes and the bitlines at ground, and the array supply VDDA then rises on a slope set by
+IBIAS and a MIM Miller capacitor on the header's gate, so the ramp takes about 10 us at every corner.
+The same VDDA can be driven by an on-macro regulator in 16 mV codes, which lets a tester measure the
+data retention voltages DRV1 and DRV0 of every cell through the macro's own pins.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, 0 to 70 C
+   * - VREF
+     - in
+     - 0.8 V reference, loaded only in retention (about 1.8 uA at tt)
+   * - IBIAS
+     - in
+     - 1 uA into the pin, to an NMOS diode; its mirrors are cut in power-down
+   * - CLK
+     - in
+     - access while high; held low outside access cycles
+   * - PD
+     - in
+     - 1: power-down (header off, VDDA and bitlines clamped to VSS, periphery gated)
+   * - CLR
+     - in
+     - with PD = 1: every wordline on, so the cells discharge into the clamped bitlines
+   * - RET
+     - in
+     - with PD = 0: retention at VDDA = 100 mV + 16 mV x CODE
+   * - CODE[4:0]
+     - in
+     - retention level
+   * - ADDR[3:0], RE, WE, CSEL[1:0], DIN[3:0]
+     - in
+     - row, read or write, column group and write data, latched while CLK is low
+   * - DOUT[15:0]
+     - out
+     - the whole row, held until the next read's sense enable
+   * - RDY
+     - out
+     - VDDA above about 97 % of VDD after a ramp; latched until PD or RET
+
+Operation
+---------
+
+A key read is power-down, a clear of at least 1 us, PD low, a wait for RDY, and 16 reads with CLK
+running only in those cycles. The VDDA clamp turns on with PD, and the clear pre-biases the header's
+gate at its threshold through a replica PMOS, so the header conducts as soon as PD falls and VDDA
+neither dips below ground nor waits on a dead slew. The bitlines stay clamped to VSS through every
+ramp and are precharged from the first access.
+
+A read raises the wordline at the clock's rising edge, and a replica bitline with two cell-like
+stacks fires the sense amplifiers and drops the wordline. A write drives one bitline of each of the
+four selected columns low through the 4:1 column mux (column = 4 x CSEL + bit).
+
+In retention the header turns off on a slow edge, a 5 uA sink pulls VDDA to within 48 mV of the code,
+and the regulator (a folded-cascode OTA with a pfet_01v8_lvt pair, a PMOS pass device and a 2 uA
+bleeder) holds it. Leaving retention, the regulator stays on until RDY, so VDDA never falls below
+the code.
+
+Results
+-------
+
+RESULTS_TABLE
