@@ -3,14 +3,15 @@ PYTHON ?= python3
 CONFIG := signoff/vetsel.toml
 CORNER ?= tt
 
-.PHONY: all keyread test pytest signoff cells snm-fs clean
+.PHONY: all keyread test pytest signoff cells snm-fs drv clean
 
 all: keyread
 
-# one power-up and read-out at the chosen corner, with the 256 bits and the figures
+# power-up and read-out at the chosen corner for two mismatch draws (two devices), with the figures
+# and the first device's 256 bits
 keyread: cells
-	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER) --samples 0
-	@grep -h "^power-up row" build/signoff/vetsel.sim.macro/spec/macro/$(CORNER)/run.log
+	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER) --samples 2
+	@grep -h "^power-up row" build/signoff/vetsel.sim.macro/spec/macro/$(CORNER)_sample_1/run.log
 
 cells: cells/array.spice
 
@@ -32,6 +33,10 @@ signoff: cells
 # least read SNM lobe over 30 samples of the critical row at fs_hot (design review R9)
 snm-fs: cells
 	$(SIGNOFF) sim $(CONFIG) snm --corner fs_hot --samples 30
+
+# DRV of the critical row against its butterflies, one run at the chosen corner
+drv: cells
+	$(SIGNOFF) sim $(CONFIG) drv --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build

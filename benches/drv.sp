@@ -107,6 +107,12 @@ let half = vddv / 2
 * with gmin stepping wherever a gated supply floated or a latch of the open regulator loop
 * wandered. The cells see exactly the retention bias, because VDDA, WL15 and the bitlines are
 * pinned, and the cells' own wells sit on VDDA and VSS.
+* HSPICE compatibility, which the kit's models are read with, runs a full operating point at
+* every DC point (about 113 iterations each on this netlist). It is switched off for the sweeps
+* and back on for the transient. A command file must be read for ngspice to take the change.
+unset ngbehavior
+shell printf '*ng_script\n' > drv_compat.cmd
+source drv_compat.cmd
 alter vdd dc = 0
 alter vvref dc = 0
 alter vibs dc = 0
@@ -141,6 +147,8 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter rblb$c 1e15
   alter rqb$c 1e15
 end
+set ngbehavior=hsa
+source drv_compat.cmd
 
 * STEPPED CODES
 shell python3 $ROOT/benches/drv_codes.py
@@ -152,21 +160,22 @@ echo "stepped codes pattern 1: $codes1"
 echo "stepped codes pattern 0: $codes0"
 
 * TRANSIENT
-* It starts unpowered, as the DC phase left the macro, so its operating point is trivial and
-* no latch is left metastable by a failed one. VDDP stays pinned for that point only. The bench
-* then powers up into power-down, clears and ramps once. The DC plots go first, since a stop
-* is checked against the last plot's scale and would be dropped as lying in the past.
+* Supplies and bias come back before the operating point, which is taken in power-down with
+* VDDP still pinned at VSS, as its power gate holds it. The pin goes at the first stop.
+* Powering up inside the transient instead, from the unpowered DC state, took minutes for
+* the first 50 ns. The DC plots go first, since a stop is checked against the last plot's
+* scale and would be dropped as lying in the past.
 save vdd rdy xm.vdda v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
 destroy all
-let now = 100n
-stop when time > $&now
-tran 20p 2m 0 100n
-alter rvddp 1e15
 alter vdd dc = $&vddv
 alter vpd dc = $&vddv
 alter vibs dc = $&vddv
 alter iib dc = $&ibiasv
 alter vvref dc = $&vrefv
+let now = 100n
+stop when time > $&now
+tran 20p 2m 0 100n
+alter rvddp 1e15
 let edge = now
 let now = now + 1u
 let offset = 10p

@@ -203,7 +203,7 @@ end
 let i_vdd = -1 * vdd#branch
 let i_vref = -1 * vvref#branch
 let i_ibias = vibm#branch
-wrdata supply.txt i_vdd v(vdd) i_vref v(vref) i_ibias v(ibias)
+wrdata supply.txt i_vdd v(vdd) i_vref v(vref) i_ibias v(ibias) v(xm.vdda) v(rdy) v(pd)
 quit
 .endc
 .end

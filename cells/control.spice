@@ -102,7 +102,9 @@ xrw3 rw2 vddp rw3 vddp vss nand2
 xrw4 rw3 rwl vddp vss inv wn=1.5 wp=3
 * 16 fF of wire and the gates of 32 access devices
 crwl rwl vss 21f
-xrpre rbl pre_n vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* precharged outside every access, also while the real bitlines are clamped: left floating through
+* a ramp it sank to mid-rail and its detector drew 5 uA
+xrpre rbl acc vddp vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * the stacks: access 0.42/0.18 over a pull-down 0.84/0.15 held on, as in a cell storing a 0
 xra0 rbl rwl rs0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd0 rs0 vddp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,378 +1,0 @@
-Vetsel DRV of the critical row: DC butterflies, then stepped retention codes in transient
-
-.include macro_fixture.inc
-* MACRO
-xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 addr2 addr3 re we
-+ csel0 csel1 din0 din1 din2 din3 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdy drv_macro
-.include drv_macro.inc
-
-* BUTTERFLY PINS
-* Bench elements for the DC phase only. Each resistor is 1e15 ohm, open, outside it and 1 mohm
-* in it. The step source walks the array supply through the levels, and at each level the forced
-* node of every cell of row 15 from 0 to the level, up and down in turn, so one sweep covers
-* every level without a fresh operating point between them.
-vstep step 0 dc 0
-bvdda level 0 v = 0.084 + 0.016 * floor((v(step) + 0.5) / 21)
-bfrac frac 0 v = (v(step) - 21 * floor((v(step) + 0.5) / 21)) / 20
-bodd odd 0 v = floor((v(step) + 0.5) / 21) - 2 * floor((v(step) + 0.5) / 42)
-bsw sw 0 v = v(level) * (v(frac) + v(odd) * (1 - 2 * v(frac)))
-rlevel xm.vdda level 1e15
-* retention bias: wordline and both bitlines at VSS
-rwl xm.wl15 0 1e15
-rbl0 xm.bl0 0 1e15
-rblb0 xm.blb0 0 1e15
-rbl1 xm.bl1 0 1e15
-rblb1 xm.blb1 0 1e15
-rbl2 xm.bl2 0 1e15
-rblb2 xm.blb2 0 1e15
-rbl3 xm.bl3 0 1e15
-rblb3 xm.blb3 0 1e15
-rbl4 xm.bl4 0 1e15
-rblb4 xm.blb4 0 1e15
-rbl5 xm.bl5 0 1e15
-rblb5 xm.blb5 0 1e15
-rbl6 xm.bl6 0 1e15
-rblb6 xm.blb6 0 1e15
-rbl7 xm.bl7 0 1e15
-rblb7 xm.blb7 0 1e15
-rbl8 xm.bl8 0 1e15
-rblb8 xm.blb8 0 1e15
-rbl9 xm.bl9 0 1e15
-rblb9 xm.blb9 0 1e15
-rbl10 xm.bl10 0 1e15
-rblb10 xm.blb10 0 1e15
-rbl11 xm.bl11 0 1e15
-rblb11 xm.blb11 0 1e15
-rbl12 xm.bl12 0 1e15
-rblb12 xm.blb12 0 1e15
-rbl13 xm.bl13 0 1e15
-rblb13 xm.blb13 0 1e15
-rbl14 xm.bl14 0 1e15
-rblb14 xm.blb14 0 1e15
-rbl15 xm.bl15 0 1e15
-rblb15 xm.blb15 0 1e15
-* the lumped rows hold their 1, so their latch is no bistable node for the solver
-rlump xm.xarr.oqb 0 1e15
-* the gated periphery supply, singular for KLU with the macro unpowered
-rvddp xm.vddp 0 1e15
-* loop break of row 15
-rq0 xm.xarr.xr15c0.q sw 1e15
-rqb0 xm.xarr.xr15c0.qb sw 1e15
-rq1 xm.xarr.xr15c1.q sw 1e15
-rqb1 xm.xarr.xr15c1.qb sw 1e15
-rq2 xm.xarr.xr15c2.q sw 1e15
-rqb2 xm.xarr.xr15c2.qb sw 1e15
-rq3 xm.xarr.xr15c3.q sw 1e15
-rqb3 xm.xarr.xr15c3.qb sw 1e15
-rq4 xm.xarr.xr15c4.q sw 1e15
-rqb4 xm.xarr.xr15c4.qb sw 1e15
-rq5 xm.xarr.xr15c5.q sw 1e15
-rqb5 xm.xarr.xr15c5.qb sw 1e15
-rq6 xm.xarr.xr15c6.q sw 1e15
-rqb6 xm.xarr.xr15c6.qb sw 1e15
-rq7 xm.xarr.xr15c7.q sw 1e15
-rqb7 xm.xarr.xr15c7.qb sw 1e15
-rq8 xm.xarr.xr15c8.q sw 1e15
-rqb8 xm.xarr.xr15c8.qb sw 1e15
-rq9 xm.xarr.xr15c9.q sw 1e15
-rqb9 xm.xarr.xr15c9.qb sw 1e15
-rq10 xm.xarr.xr15c10.q sw 1e15
-rqb10 xm.xarr.xr15c10.qb sw 1e15
-rq11 xm.xarr.xr15c11.q sw 1e15
-rqb11 xm.xarr.xr15c11.qb sw 1e15
-rq12 xm.xarr.xr15c12.q sw 1e15
-rqb12 xm.xarr.xr15c12.qb sw 1e15
-rq13 xm.xarr.xr15c13.q sw 1e15
-rqb13 xm.xarr.xr15c13.qb sw 1e15
-rq14 xm.xarr.xr15c14.q sw 1e15
-rqb14 xm.xarr.xr15c14.qb sw 1e15
-rq15 xm.xarr.xr15c15.q sw 1e15
-rqb15 xm.xarr.xr15c15.qb sw 1e15
-
-.control
-* Pins are DC levels altered between stops, which the solver cannot see coming, so every advance
-* after a change first stops at 10 ps and then at doubling offsets to keep the steps short at edges.
-set num_threads=1
-option klu
-set wr_singlescale
-set wr_vecnames
-let vddv = @vdd[dc]
-let vrefv = @vvref[dc]
-let ibiasv = @iib[dc]
-let half = vddv / 2
-
-* BUTTERFLIES
-* The DC phase runs with the macro unpowered: VDD, VREF, IBIAS and PD at VSS, so the periphery
-* rests at VSS and costs the solver almost nothing. Powered, a point took about 113 iterations,
-* with gmin stepping wherever a gated supply floated or a latch of the open regulator loop
-* wandered. The cells see exactly the retention bias, because VDDA, WL15 and the bitlines are
-* pinned, and the cells' own wells sit on VDDA and VSS.
-alter vdd dc = 0
-alter vvref dc = 0
-alter vibs dc = 0
-alter iib dc = 0
-alter vpd dc = 0
-alter rlevel 1e-3
-alter rwl 1e-3
-alter rlump 1e-3
-alter rvddp 1e-3
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter rbl$c 1e-3
-  alter rblb$c 1e-3
-  alter rq$c 1e-3
-end
-save v(level) v(sw) v(xm.xarr.xr15c0.qb) v(xm.xarr.xr15c1.qb) v(xm.xarr.xr15c2.qb) v(xm.xarr.xr15c3.qb) v(xm.xarr.xr15c4.qb) v(xm.xarr.xr15c5.qb) v(xm.xarr.xr15c6.qb) v(xm.xarr.xr15c7.qb) v(xm.xarr.xr15c8.qb) v(xm.xarr.xr15c9.qb) v(xm.xarr.xr15c10.qb) v(xm.xarr.xr15c11.qb) v(xm.xarr.xr15c12.qb) v(xm.xarr.xr15c13.qb) v(xm.xarr.xr15c14.qb) v(xm.xarr.xr15c15.qb)
-dc vstep 0 482 1
-wrdata bf_q.txt v(level) v(sw) v(xm.xarr.xr15c0.qb) v(xm.xarr.xr15c1.qb) v(xm.xarr.xr15c2.qb) v(xm.xarr.xr15c3.qb) v(xm.xarr.xr15c4.qb) v(xm.xarr.xr15c5.qb) v(xm.xarr.xr15c6.qb) v(xm.xarr.xr15c7.qb) v(xm.xarr.xr15c8.qb) v(xm.xarr.xr15c9.qb) v(xm.xarr.xr15c10.qb) v(xm.xarr.xr15c11.qb) v(xm.xarr.xr15c12.qb) v(xm.xarr.xr15c13.qb) v(xm.xarr.xr15c14.qb) v(xm.xarr.xr15c15.qb)
-rusage totiter time
-delete all
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter rq$c 1e15
-  alter rqb$c 1e-3
-end
-save v(level) v(sw) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
-dc vstep 0 482 1
-wrdata bf_qb.txt v(level) v(sw) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
-rusage totiter time
-delete all
-alter rlevel 1e15
-alter rwl 1e15
-alter rlump 1e15
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter rbl$c 1e15
-  alter rblb$c 1e15
-  alter rqb$c 1e15
-end
-
-* STEPPED CODES
-shell python3 $ROOT/benches/drv_codes.py
-load codes1.raw
-set codes1 = ( $&codes )
-load codes0.raw
-set codes0 = ( $&codes )
-echo "stepped codes pattern 1: $codes1"
-echo "stepped codes pattern 0: $codes0"
-
-* TRANSIENT
-* It starts unpowered, as the DC phase left the macro, so its operating point is trivial and
-* no latch is left metastable by a failed one. VDDP stays pinned for that point only. The bench
-* then powers up into power-down, clears and ramps once. The DC plots go first, since a stop
-* is checked against the last plot's scale and would be dropped as lying in the past.
-save vdd rdy xm.vdda pd clr ret xm.hdr_on xm.reg_on xm.ret_s xm.xsup.header_gate xm.blclamp xm.wl15 xm.wen xm.bl0 xm.blb0 xm.xret.done xm.vddp v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
-destroy all
-let now = 100n
-stop when time > $&now
-tran 20p 2m 0 100n
-alter rvddp 1e15
-alter vdd dc = $&vddv
-alter vpd dc = $&vddv
-alter vibs dc = $&vddv
-alter iib dc = $&ibiasv
-alter vvref dc = $&vrefv
-let edge = now
-let now = now + 1u
-let offset = 10p
-while edge + offset < now
-  let mark = edge + offset
-  delete all
-  stop when time > $&mark
-  resume
-  let offset = 2 * offset
-end
-delete all
-stop when time > $&now
-resume
-alter vclr dc = $&vddv
-let edge = now
-let now = now + 1.2u
-let offset = 10p
-while edge + offset < now
-  let mark = edge + offset
-  delete all
-  stop when time > $&mark
-  resume
-  let offset = 2 * offset
-end
-delete all
-stop when time > $&now
-resume
-alter vpd dc = 0
-let edge = now
-let now = now + 100n
-let offset = 10p
-while edge + offset < now
-  let mark = edge + offset
-  delete all
-  stop when time > $&mark
-  resume
-  let offset = 2 * offset
-end
-delete all
-stop when time > $&now
-resume
-alter vclr dc = 0
-let edge = now
-let now = now + 1u
-let offset = 10p
-while edge + offset < now
-  let mark = edge + offset
-  delete all
-  stop when time > $&mark
-  resume
-  let offset = 2 * offset
-end
-delete all
-stop when time > $&now
-resume
-let limit = now + 20u
-delete all
-stop when v(rdy) > $&half
-stop when time > $&limit
-resume
-let now = time[length(time) - 1]
-rusage totiter time
-echo "ramp done $&now"
-alter vaddr0 dc = $&vddv
-alter vaddr1 dc = $&vddv
-alter vaddr2 dc = $&vddv
-alter vaddr3 dc = $&vddv
-
-foreach pattern 1 0
-  if $pattern = 1
-    set codes = ( $codes1 )
-  else
-    set codes = ( $codes0 )
-  end
-  foreach code $codes
-    * write the pattern into row 15
-    let lv = $pattern * vddv
-    alter vdin0 dc = $&lv
-    alter vdin1 dc = $&lv
-    alter vdin2 dc = $&lv
-    alter vdin3 dc = $&lv
-    alter vwe dc = $&vddv
-    let g = 0
-    while g < 4
-      let lv = (g - 2 * floor(g / 2)) * vddv
-      alter vcsel0 dc = $&lv
-      let lv = floor(g / 2) * vddv
-      alter vcsel1 dc = $&lv
-      let edge = now
-      let now = now + 10n
-      let offset = 10p
-      while edge + offset < now
-        let mark = edge + offset
-        delete all
-        stop when time > $&mark
-        resume
-        let offset = 2 * offset
-      end
-      delete all
-      stop when time > $&now
-      resume
-      alter vclk dc = $&vddv
-      let edge = now
-      let now = now + 10n
-      let offset = 10p
-      while edge + offset < now
-        let mark = edge + offset
-        delete all
-        stop when time > $&mark
-        resume
-        let offset = 2 * offset
-      end
-      delete all
-      stop when time > $&now
-      resume
-      alter vclk dc = 0
-      let g = g + 1
-    end
-    alter vwe dc = 0
-
-    * retention at the code: settle, then the 20 us hold
-    let rest = $code
-    let b = 0
-    while b < 5
-      set bs = "$&b"
-      let lv = (rest - 2 * floor(rest / 2)) * vddv
-      alter vcode{$bs} dc = $&lv
-      let rest = floor(rest / 2)
-      let b = b + 1
-    end
-    let edge = now
-    let now = now + 20n
-    let offset = 10p
-    while edge + offset < now
-      let mark = edge + offset
-      delete all
-      stop when time > $&mark
-      resume
-      let offset = 2 * offset
-    end
-    delete all
-    stop when time > $&now
-    resume
-    let t_hold = now
-    alter vret dc = $&vddv
-    let edge = now
-    let now = now + 24u
-    let offset = 10p
-    while edge + offset < now
-      let mark = edge + offset
-      delete all
-      stop when time > $&mark
-      resume
-      let offset = 2 * offset
-    end
-    delete all
-    stop when time > $&now
-    resume
-    alter vret dc = 0
-    let t_restore = now
-
-    * restore and read
-    let edge = now
-    let now = now + 1u
-    let offset = 10p
-    while edge + offset < now
-      let mark = edge + offset
-      delete all
-      stop when time > $&mark
-      resume
-      let offset = 2 * offset
-    end
-    delete all
-    stop when time > $&now
-    resume
-    let limit = now + 20u
-    delete all
-    stop when v(rdy) > $&half
-    stop when time > $&limit
-    resume
-    let now = time[length(time) - 1]
-    let edge = now
-    let now = now + 200n
-    delete all
-    stop when time > $&now
-    resume
-    let last = length(time) - 1
-    let held = 0
-    let weight = 1
-    let col = 0
-    while col < 16
-      set cs = "$&col"
-      let bit = v(xm.xarr.xr15c{$cs}.q)[last] gt v(xm.vdda)[last] / 2
-      let held = held + (bit eq $pattern) * weight
-      let weight = 2 * weight
-      let col = col + 1
-    end
-    rusage totiter time
-    echo "drv pattern $pattern code $code held $&held hold $&t_hold restore $&t_restore"
-  end
-end
-wrdata drv_dbg.txt v(pd)  v(clr)  v(ret)  v(xm.hdr_on)  v(xm.reg_on)  v(xm.ret_s)  v(xm.xsup.header_gate)  v(xm.blclamp)  v(xm.wl15)  v(xm.wen)  v(xm.bl0)  v(xm.blb0)  v(xm.xret.done)  v(xm.vddp)
-rusage all
-wrdata drv_q.txt v(xm.vdda) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
-quit
-.endc
-.end
