@@ -36,7 +36,7 @@ snm-fs: cells
 
 # DRV of the critical row against its butterflies, one run at the chosen corner
 drv: cells
-	$(SIGNOFF) sim $(CONFIG) drv --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim benches/drv.toml drv --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build
