@@ -54,3 +54,72 @@ The macro bench at tt with two samples gave 239 to 245 pJ against the 200 pJ lim
 it in the ramp. VDD carried a steady 5 uA from PD falling until RDY. The replica bitline's precharge
 followed PRE_N, which stays off while the bitlines are clamped, so the replica floated down to
 mid-rail and its detector conducted. The replica is now precharged outside every access.
+
+Parameter measures reported as missing
+--------------------------------------
+
+In batch mode ngspice runs the netlist's measures a second time when the control section ends, and
+``param=`` measures fail on that pass, so a bench printed "failed" as the last value of its figures
+(periph and ramp benches, first runs). Every control section now ends with ``quit``.
+
+Metastable cells at the operating point
+---------------------------------------
+
+With no mismatch the ramp bench's operating point left the symmetric cells metastable, drawing
+143 uA in active mode. The ramp bench sets a checkerboard on the cells' nodes with ``.ic``.
+
+Header fighting the clamp on entering power-down
+------------------------------------------------
+
+The ramp bench first gave 23 to 29 pJ for entering power-down: the clamp discharging VDDA dragged
+the header's gate down through the Miller capacitor, so the header fought a strong clamp. The clamp's
+current is now about twice the gate pull-up at every corner (about 7 pJ).
+
+VDDA dip when PD falls after a clear
+------------------------------------
+
+The clear's wordlines falling coupled the cells' nodes and VDDA to -78 mV as the clamp released
+(ramp bench, tt). The clamp now releases about 100 ns after PD falls, with a strong clamp during
+the clear, and the dip is -13 mV.
+
+Pre-bias not settled within the clear
+-------------------------------------
+
+A drain-side PMOS switch in the replica path had almost no gate drive near threshold, and nbias
+returned slowly after power-down, so the header's gate had not reached threshold after 1 us. The
+switch moved to the source side and the replica sink got a shorter channel.
+
+Retention OTA in triode at code 0
+---------------------------------
+
+With the input pair's bulk tied to its source, the pair ran in triode at code 0 and the retention
+bench gave 7.7 mV of error at fs_hot. The bulk now goes to VDD and the folding nodes sit at 0.1 V.
+
+Retention loop with negative phase margin
+-----------------------------------------
+
+With cascode gm about equal to the pair's gm, the compensation gave complex poles near 4 MHz and a
+negative phase margin (loop bench, tt). The cascodes now carry three times the pair's gm.
+
+Retention entry oscillating
+---------------------------
+
+The entry sink and the regulator took turns, because the comparator had no hysteresis and switches
+on the mirror's source side kicked nbias. A one-shot latch now holds the sink off until RET falls,
+and the switches moved to the drain side. The comparator's 60 to 80 ns delay used up a 32 mV
+threshold (undershoot -10 to -11 mV), so the threshold is three codes (48 mV).
+
+OTA offset too large
+--------------------
+
+The first OTA had an offset sigma of 5.2 mV, mostly from weak-inversion transistor sinks and a small
+load mirror. Resistor sinks, a large degenerated load mirror and a pass device sized to match the
+cascode drain voltages brought it to about 2.4 mV (20 seeds at tt, code 16, scratch runs).
+
+Sense amplifier kickback and output glitch
+------------------------------------------
+
+A StrongARM latch with the bitlines on its input gates pulled the high bitline down by about 650 mV
+when it fired; it became a voltage latch behind PMOS isolation devices. On small splits both latch
+nodes dipped below the output gates' threshold and set and reset the output latch together; skewed
+set and reset gating fixed it.
