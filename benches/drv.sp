@@ -1,6 +1,8 @@
 Vetsel DRV of the critical row: DC butterflies, then stepped retention codes in transient
 
 .include macro_fixture.inc
+* the clock stays low but for the write pulses
+vclk clk_s 0 dc 0
 * MACRO
 xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 addr2 addr3 re we
 + csel0 csel1 din0 din1 din2 din3 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdy drv_macro
@@ -53,7 +55,7 @@ rbl15 xm.bl15 0 1e15
 rblb15 xm.blb15 0 1e15
 * the lumped rows hold their 1, so their latch is no bistable node for the solver
 rlump xm.xarr.oqb 0 1e15
-* the gated periphery supply, singular for KLU with the macro unpowered
+* the gated periphery supply, held at VSS for the operating points as its power gate does
 rvddp xm.vddp 0 1e15
 * loop break of row 15
 rq0 xm.xarr.xr15c0.q sw 1e15
@@ -94,6 +96,9 @@ rqb15 xm.xarr.xr15c15.qb sw 1e15
 * after a change first stops at 10 ps and then at doubling offsets to keep the steps short at edges.
 set num_threads=1
 option klu
+* Every node gets 1e14 ohm to ground. Without it KLU finds the unpowered macro singular, the
+* operating points fall back to a pseudo-transient one, and the transient after that crawls.
+option rshunt=1e14
 set wr_singlescale
 set wr_vecnames
 let vddv = @vdd[dc]
@@ -102,14 +107,13 @@ let ibiasv = @iib[dc]
 let half = vddv / 2
 
 * BUTTERFLIES
-* The DC phase runs with the macro unpowered: VDD, VREF, IBIAS and PD at VSS, so the periphery
-* rests at VSS and costs the solver almost nothing. Powered, a point took about 113 iterations,
-* with gmin stepping wherever a gated supply floated or a latch of the open regulator loop
-* wandered. The cells see exactly the retention bias, because VDDA, WL15 and the bitlines are
-* pinned, and the cells' own wells sit on VDDA and VSS.
 * HSPICE compatibility, which the kit's models are read with, runs a full operating point at
 * every DC point (about 113 iterations each on this netlist). It is switched off for the sweeps
 * and back on for the transient. A command file must be read for ngspice to take the change.
+* The sweeps also run with the macro unpowered: VDD, VREF, IBIAS and PD at VSS, so the
+* periphery rests at VSS and no latch or gated supply of it wanders between points. The cells
+* still see exactly the retention bias, because VDDA, WL15 and the bitlines are pinned and the
+* cells' own wells sit on VDDA and VSS.
 unset ngbehavior
 shell printf '*ng_script\n' > drv_compat.cmd
 source drv_compat.cmd
@@ -237,10 +241,24 @@ stop when v(rdy) > $&half
 stop when time > $&limit
 resume
 let now = time[length(time) - 1]
+* row 15, and 200 ns for the clamps to release the bitlines to precharge, as after every ramp
 alter vaddr0 dc = $&vddv
 alter vaddr1 dc = $&vddv
 alter vaddr2 dc = $&vddv
 alter vaddr3 dc = $&vddv
+let edge = now
+let now = now + 200n
+let offset = 10p
+while edge + offset < now
+  let mark = edge + offset
+  delete all
+  stop when time > $&mark
+  resume
+  let offset = 2 * offset
+end
+delete all
+stop when time > $&now
+resume
 
 foreach pattern 1 0
   if $pattern = 1
