@@ -5,7 +5,7 @@ Vetsel macro: clear, ramp, 16 reads, 64 writes of the complement, 16 reads
 * CLOCK
 * Gated low until the key read's accesses, then 50 MHz. The first rising edge comes 17 us after PD
 * falls, after RDY at every corner; the sequencer checks RDY there.
-.param t_key = 1.4u
+.param t_key = 15.2u
 .param t_clock = {t_key + 17u}
 vclk clk_s 0 pulse(0 {vdd} {t_clock} 100p 100p 9.9n 20n)
 * MACRO
@@ -31,17 +31,32 @@ let vddv = @vdd[dc]
 * SCHEDULE
 * Mode pins and data are DC levels altered at stops. A stop lands on the first time step past its
 * time, up to 5 ns late, so every change is made 8 ns before a rising edge and every sample 9 ns
-* after one; only the clock, a pulse source, needs exact edges. The run starts from an operating
-* point in active mode, so the measured window opens on an active array entering power-down, as
-* after a DRV test. PD and CLR rise together and the clear lasts 1.2 us.
-let t_window = 200n
+* after one; only the clock, a pulse source, needs exact edges. The first power-up brings the
+* array up once, so the measured window starts from an active array entering power-down, as after
+* a DRV test. PD and CLR then rise together and the clear lasts 1.2 us.
+let t_first = 200n
+let t_window = 14.0u
 let clock_spec = @vclk[pulse]
 let t_clock = clock_spec[2]
 let t_key = t_clock - 17u
-alter vpd dc = 0
-let now = t_window
+let now = t_first
 stop when time > $&now
-tran 20p 25u 0 5n
+tran 20p 40u 0 5n
+alter vclr dc = $&vddv
+let now = t_first + 1.2u
+delete all
+stop when time > $&now
+resume
+alter vpd dc = 0
+let now = now + 100n
+delete all
+stop when time > $&now
+resume
+alter vclr dc = 0
+let now = t_window
+delete all
+stop when time > $&now
+resume
 alter vpd dc = $&vddv
 alter vclr dc = $&vddv
 let now = t_key
@@ -156,7 +171,7 @@ resume
 
 * FIGURES
 let half = vddv / 2
-meas tran t_rdy_key when v(rdy)=$&half rise=1 td=$&t_key
+meas tran t_rdy_key when v(rdy)=$&half rise=2
 let t_rdy_us = 1e6 * (t_rdy_key - t_key)
 let misread = 256 * mean(first_read ne first_cell)
 let readback = 256 * mean((second_read ne written) or (second_cell ne written))

@@ -123,3 +123,30 @@ A StrongARM latch with the bitlines on its input gates pulled the high bitline d
 when it fired; it became a voltage latch behind PMOS isolation devices. On small splits both latch
 nodes dipped below the output gates' threshold and set and reset the output latch together; skewed
 set and reset gating fixed it.
+
+DC sweeps of the whole circuit too slow for the drv bench
+---------------------------------------------------------
+
+The drv bench's butterflies of the critical row took about 113 Newton iterations for every DC point
+(about 2.5 s), even where nothing changed between points, so no run finished. signoff's start-up
+file sets ``ngbehavior=hsa``, and in that mode ngspice solves a full operating point at every DC
+point (17 iterations a point on one cell against 2 without). The deck now clears that setting for
+its sweeps and sets it back before the transient, pins the unpowered periphery through switched
+resistors during the sweeps only, and walks all levels in one sweep per direction. The sweeps now
+take about 35 s.
+
+Butterfly lobes counted open near the DRV
+-----------------------------------------
+
+A cell with only one state left still showed slivers of separation on both sides of its
+butterfly, so both lobes counted as open and the DRVs stuck at the floor. The lobe measure now
+finds the cell's states as fixed points of the two curves and counts a lobe only for a state that
+exists.
+
+Macro bench started from an active operating point
+--------------------------------------------------
+
+To save the first ramp, the macro bench was tried from an operating point in active mode. Under the
+load of a whole signoff run the operating point took over 15 minutes or stopped with too many
+iterations at the first time step, because the latches of an active macro have no preferred state at
+DC. The bench brings the array up from power-down again.
