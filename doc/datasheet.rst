@@ -71,4 +71,11 @@ the code.
 Results
 -------
 
-RESULTS_TABLE
+The results are tabulated, with the run that made each figure, in the README's Results section.
+Every figure so far comes from the schematic.
+
+.. image:: butterfly.png
+
+The read butterflies of the critical row at tt (snm bench, schematic, first mismatch sample), with
+VDDA at 95 % of VDD under full-swing wordline and bitlines, drawn by scripts/plot_datasheet.py from
+that run.

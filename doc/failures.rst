@@ -47,13 +47,15 @@ The macro bench stored the first read in a vector named dout1, so v(dout1) read 
 the node, and every bit was counted wrong. In ngspice's control language ``>`` inside ``let`` is
 also taken as a redirection. The bench now uses names that match no node, and ``gt``.
 
-Replica bitline floating through the ramp
------------------------------------------
+Energy over the limit in the ramp (open)
+---------------------------------------
 
 The macro bench at tt with two samples gave 239 to 245 pJ against the 200 pJ limit, 121 to 127 pJ of
 it in the ramp. VDD carried a steady 5 uA from PD falling until RDY. The replica bitline's precharge
-followed PRE_N, which stays off while the bitlines are clamped, so the replica floated down to
-mid-rail and its detector conducted. The replica is now precharged outside every access.
+followed PRE_N, which stays off while the bitlines are clamped, so the replica could float down to
+mid-rail, and it is now precharged outside every access. That was not the cause: the whole signoff
+run after the change gave 241.6 and 246.4 pJ at tt, again with 121 to 127 pJ in the ramp. The 5 uA
+has another source, not found yet, and the energy row stays on the pending list.
 
 Parameter measures reported as missing
 --------------------------------------

@@ -14,22 +14,6 @@ from vetsel.measure import read_table  # noqa: E402
 RUNS = ROOT / "build" / "signoff"
 
 
-def power_up(run, out):
-    table = read_table(run / "supply.txt")
-    time = 1e6 * table["time"]
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(time, table["v(xm.vdda)"], label="VDDA")
-    axis.plot(time, table["v(pd)"], label="PD", linewidth=0.8)
-    axis.plot(time, table["v(rdy)"], label="RDY", linewidth=0.8)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title("Power-up before and for the key read, tt, schematic (macro bench)", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
-
-
 def butterfly(run, out):
     forced_q = read_table(run / "snm_q.txt")
     forced_qb = read_table(run / "snm_qb.txt")
@@ -49,7 +33,6 @@ def butterfly(run, out):
 
 
 PLOTS = {
-    "power_up": (power_up, "vetsel.sim.macro/spec/macro/tt_sample_1"),
     "butterfly": (butterfly, "vetsel.sim.snm/spec/snm/tt_sample_1"),
 }
 

@@ -32,7 +32,28 @@ DRV analysis are Python.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads (nothing is drawn or extracted yet) and
+were made by the whole `signoff run signoff/vetsel.toml` on commit d4ad9f8, unless the source says
+otherwise. Rows still open are listed, with their reasons, in `signoff/pending`.
+
+| row | limit | corner | figure | source and run |
+|---|---|---|---|---|
+| main_tt, main_all | 0 errors | tt, ss_cold, ff_hot, sf_cold, fs_hot, 2 samples each | MAIN_ALL | schematic, macro bench |
+| uniformity | 40 to 60 % | tt, 3 samples | UNIFORMITY | schematic (the row asks for the extracted array), macro bench |
+| energy | at most 200 pJ | tt, 2 samples | 241.6 and 246.4 pJ, not met | schematic, macro bench |
+| read_access | at most 5 ns | ss_cold, 3 samples | 3.02 to 3.11 ns | schematic (the row asks for the extracted array), read bench |
+| read_snm | at least 120 mV | every corner, 10 samples | READ_SNM | schematic, snm bench, VDDA at 95 % of VDD |
+| retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | RETENTION | schematic, retention bench |
+| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | LOOP | schematic, loop bench |
+| pd_leakage | at most 100 nA | ff_hot | LEAKAGE | schematic, leakage bench |
+| drv_agreement | 1 step | every corner | not measured | drv bench outside CI, see the pending list |
+| model_agreement, fhd_128, fhd_192 | | | not built | |
+| ctrl_bench, ctrl_reset, ctrl_route, ctrl_slack_slow, ctrl_slack_fast | | | not built | |
+
+The project's own rows add the ramp (PD falling to 95 % of VDD at most 16 us, VDDA never below
+-50 mV or above VDD + 50 mV), the retention entry (settled within 8 mV in 4 us, undershoot at most
+8 mV) and the periphery (writes at sf_cold, wordline rise under 0.6 ns at ss_cold): PROJECT_ROWS.
+
 
 ## Tools and commands
 
