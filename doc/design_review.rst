@@ -21,39 +21,39 @@ is from the schematic; nothing is extracted yet.
      - Serious
      - The controller gates CLK outside access cycles, the macro toggles nothing in idle cycles, and
        the energy window starts from an active array entering power-down.
-     - The macro bench prints the clear, ramp and read-out energies apart (energy_clear_pj,
-       energy_ramp_pj, energy_read_pj). Result: see the results table.
+     - The macro bench prints the clear, ramp and read-out energies apart. Whole signoff run on
+       commit d4ad9f8, tt: clear 28.6 to 31.0 pJ, ramp 120.9 to 127.2 pJ, read-out 89.7 to 90.6 pJ,
+       241.6 to 246.4 pJ in all against 200 pJ. The ramp's steady 5 uA is open (pending list).
    * - R2
      - A header gate starting from VDD drags VDDA below ground at PD low, or below the code leaving
        retention.
      - Serious
      - The header gate is pre-biased at threshold through a replica PMOS during clear; leaving
        retention keeps the regulator on until RDY; the bitlines stay clamped until RDY.
-     - The ramp bench prints vdda_min_mv after PD falls: -13.3 mV at tt, -12.2 at ss_cold, -10.4 at
-       ff_hot (limit -50 mV). The exit from retention is not yet simulated with the regulator; it is
-       on the pending list.
+     - Row ramp_vdda_min (ramp bench): -14.2 mV at worst (fs_hot), limit -50 mV, same run. The exit
+       from retention is open: in the drv bench, outside CI, RDY rose with VDDA at 1.12 to 1.18 V
+       after a retention exit (pending list).
    * - R3
      - Retention entry through the bleeder alone is too slow, and the header's turn-off kicks VDDA
        above VDD.
      - Serious
      - A switched 5 uA sink pulls VDDA to about 48 mV above the code, then the regulator and bleeder
        hold it; the header turns off on a slew-limited edge of about 1.5 uA.
-     - The ret_entry bench prints t_settle_us and vdda_under_mv: 3.23 us and -3.2 mV at tt, 3.27 us
-       and -2.8 mV at ss_cold, 3.21 us and -4.0 mV at ff_hot (limits 4 us and -8 mV). The ramp bench
-       prints vdda_max_mv at turn-off: 1800 mV at tt. The combined entry with the real header is on
-       the pending list.
+     - Rows retention_settle and retention_undershoot (ret_entry bench, the header stood in by 6 pF
+       to VDD): 3.27 us and -5.1 mV at worst, limits 4 us and -8 mV. Row ramp_turnoff_max: VDDA never
+       above VDD at turn-off. Same run. The entry with the real header runs only in the drv bench.
    * - R4
      - A fixed ramp wait ends before the ramp at ss_cold.
      - Serious
      - The macro gives RDY (VDDA above 95 % of VDD), and the controller waits for it.
-     - The macro bench fails a run whose RDY is low at the first access and prints t_rdy_us and
-       vdda_access_pct. The ramp bench gives t_rdy_us 10.43 at tt, 11.57 at ss_cold, 9.69 at ff_hot.
+     - The macro bench counts every bit as an error when RDY is low at the first access. Same run:
+       0 errors at every corner, t_rdy_us 8.8 (sf_cold) to 12.1 (ss_cold).
    * - R5
      - One read cannot time every output edge.
      - Serious
      - The read bench writes complementary rows 15 and 14 and reads 15, 14, 15.
      - The read bench's measurement fails unless it finds all 32 edges (tests/test_measure.py covers
-       the missing-edge case).
+       the missing-edge case). Same run: 3.02 to 3.11 ns at ss_cold, 3 samples, all edges found.
    * - R6
      - One window of eight codes cannot bracket a whole row's DRVs.
      - Serious
@@ -81,7 +81,8 @@ is from the schematic; nothing is extracted yet.
      - Minor
      - The macro bench writes the complement of what it read and counts read-back errors against
        the written bits; a planted weak write driver must raise errors.
-     - Fault weak_write_driver against main_tt.
+     - Fault weak_write_driver against main_tt (tests/faults); the periph bench with the patch
+       applied loses both writes (run outside signoff).
    * - R11
      - The hold's flip time was misstated.
      - Minor
@@ -101,7 +102,7 @@ is from the schematic; nothing is extracted yet.
        full-swing wordlines and bitlines.
      - Serious
      - The snm bench holds VDDA at 95 % of VDD with wordline and bitlines at VDD.
-     - snm bench: least read SNM 347.9 mV over the critical row at tt with two mismatch samples.
+     - Row read_snm (snm bench), same run: least 261.1 mV at sf_cold over 10 samples at every corner.
    * - S3
      - The fhd bench could rank cells on butterfly DRV differences that the tester cannot measure,
        and a 100/100 cell is ranked ahead of a 116/300 cell.

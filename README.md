@@ -38,21 +38,21 @@ otherwise. Rows still open are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | corner | figure | source and run |
 |---|---|---|---|---|
-| main_tt, main_all | 0 errors | tt, ss_cold, ff_hot, sf_cold, fs_hot, 2 samples each | MAIN_ALL | schematic, macro bench |
-| uniformity | 40 to 60 % | tt, 3 samples | UNIFORMITY | schematic (the row asks for the extracted array), macro bench |
+| main_tt, main_all | 0 errors | tt, ss_cold, ff_hot, sf_cold, fs_hot, 2 samples each | 0 in all 11 runs | schematic, macro bench |
+| uniformity | 40 to 60 % | tt, 3 samples | 49.2 to 54.3 % (inside the 45 to 55 % stretch too) | schematic (the row asks for the extracted array), macro bench |
 | energy | at most 200 pJ | tt, 2 samples | 241.6 and 246.4 pJ, not met | schematic, macro bench |
 | read_access | at most 5 ns | ss_cold, 3 samples | 3.02 to 3.11 ns | schematic (the row asks for the extracted array), read bench |
-| read_snm | at least 120 mV | every corner, 10 samples | READ_SNM | schematic, snm bench, VDDA at 95 % of VDD |
-| retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | RETENTION | schematic, retention bench |
-| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | LOOP | schematic, loop bench |
-| pd_leakage | at most 100 nA | ff_hot | LEAKAGE | schematic, leakage bench |
+| read_snm | at least 120 mV | every corner, 10 samples | least 261.1 mV (sf_cold), 50 values up to 365.6 mV | schematic, snm bench, VDDA at 95 % of VDD |
+| retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | high 11.6 mV at fs_hot, not met (the other corners meet it); low -7.2 mV at ff_hot | schematic, retention bench |
+| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | worst 80.0 deg (ff_hot) and 18.3 dB (fs_hot) | schematic, loop bench |
+| pd_leakage | at most 100 nA | ff_hot | 0.62 nA | schematic, leakage bench |
 | drv_agreement | 1 step | every corner | not measured | drv bench outside CI, see the pending list |
 | model_agreement, fhd_128, fhd_192 | | | not built | |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_slack_slow, ctrl_slack_fast | | | not built | |
 
 The project's own rows add the ramp (PD falling to 95 % of VDD at most 16 us, VDDA never below
 -50 mV or above VDD + 50 mV), the retention entry (settled within 8 mV in 4 us, undershoot at most
-8 mV) and the periphery (writes at sf_cold, wordline rise under 0.6 ns at ss_cold): PROJECT_ROWS.
+8 mV) and the periphery (writes at sf_cold, wordline rise under 0.6 ns at ss_cold): ramp 8.28 to 11.02 us, VDDA at least -14.2 mV and never above VDD, retention entry settled in 2.95 to 3.27 us with at most 5.1 mV of undershoot, writes at sf_cold and tt in every sample, wordline rise 0.22 ns, all met.
 
 
 ## Tools and commands
