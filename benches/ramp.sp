@@ -42,7 +42,8 @@ vsink sink_on 0 pwl(0 0 25u 0 25.001u 1)
 bsink vdda 0 i=v(sink_on)*5u*(1+tanh((v(vdda)-0.3)/0.03))/2
 
 * DEVICE UNDER TEST
-xsup vdd_supply 0 ibias nbias pd clr hdr_on blclamp rdy vdda
+xbias vdd_supply 0 ibias pd clr nbias bias
+xsup vdd_supply 0 nbias pd clr hdr_on blclamp rdy vdda
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 array_supply
 xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -1,4 +1,4 @@
-.subckt array_supply vdd vss ibias nbias pd clr hdr_on blclamp rdy vdda
+.subckt array_supply vdd vss nbias pd clr hdr_on blclamp rdy vdda
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 
@@ -12,15 +12,7 @@ xinv_replica replica_n replica vdd vss inv l=0.5
 xnand_ramp pd_n hdr_on ramp_n vdd vss nand2 l=0.5
 xinv_ramp ramp_n ramp vdd vss inv l=0.5
 xnand_bias pd clr_n bias_on vdd vss nand2 l=0.5
-xinv_bias bias_on shutdown vdd vss inv l=0.5
 xnor_release pd hdr_on release vdd vss nor2 l=0.5
-
-* BIAS
-* 4/4 diode: long channel for matching, 1 uA sits near moderate inversion
-xbias_diode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nbias is cut and grounded in power-down, which turns off every mirror on it
-xbias_pass ibias bias_on nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbias_ground nbias shutdown vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * HEADER AND MILLER RAMP
 * 2/0.5 header: about 90 uA fully on, a few pA off at ff_hot
