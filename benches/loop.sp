@@ -1,14 +1,21 @@
-Retention regulator loop gain at codes 0 and 31, loads 0 and 1 uA
+Retention regulator loop gain at codes 0 and 31, loads 0 and 1 uA, on the real array and header
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vref vrefs 0 {vref}
 rref vrefs vref 200
-iib vdd ibn {ibias}
-rib ibn nbias 1k
-xnd nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibias vdd ibias {ibias}
 
-* CONTROLS
+* PINS IN RETENTION
+* PD and CLR low, header off, bitlines clamped, wordlines off, regulator and its enables on
+vlow low 0 0
+vhigh high 0 {vdd}
+rpd low pd 1k
+rclr low clr 1k
+rhdr low hdr_on 1k
+rblc high blclamp 1k
+rreg high reg_on 1k
+rret high ret 1k
 vc0 c0 0 0
 vc1 c1 0 0
 vc2 c2 0 0
@@ -19,14 +26,39 @@ rc1 c1 code1 1k
 rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
-rreg vdd reg_on 1k
-rret vdd ret 1k
+rwl0 low wl0 1k
+rwl1 low wl1 1k
+rwl2 low wl2 1k
+rwl3 low wl3 1k
+rwl4 low wl4 1k
+rwl5 low wl5 1k
+rwl6 low wl6 1k
+rwl7 low wl7 1k
+rwl8 low wl8 1k
+rwl9 low wl9 1k
+rwl10 low wl10 1k
+rwl11 low wl11 1k
+rwl12 low wl12 1k
+rwl13 low wl13 1k
+rwl14 low wl14 1k
+rwl15 low wl15 1k
 
-* DUT AND LOAD
+* BLOCKS
+xbias vdd 0 ibias pd clr nbias bias
+xsup vdd 0 nbias pd clr hdr_on blclamp rdy vdda
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 array_supply
+xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdda 0 array
 xret vdd 0 vref nbias reg_on ret code0 code1 code2 code3 code4 vdda retention
 iload vdda 0 0
-carr vdda 0 1.85p
-chdr vdda vdd 6p
+
+* HELD STATE
+* The loop is judged in the hold after the entry, with the entry latch set. The entry loop also
+* has a DC solution with that latch balanced at mid-level, so a resistor holds the latch's output
+* up. In the hold that output is at VDD and the resistor carries nothing.
+rhold high xret.done 10k
 
 * LOOP BREAK
 * The sense resistor is opened for AC only. The inductor keeps the DC loop closed and the
@@ -44,6 +76,7 @@ op
 let vh = v(vdd)
 set vdd_value = $&vh
 alter r.xret.xrsense.rbody resistance=1e12
+save v(vdda) v(xret.sense)
 set pm_worst = 999
 set gm_worst = 999
 foreach code 0 31
@@ -70,7 +103,8 @@ foreach code 0 31
     let pm = vecmin(180 + tph + 1e9*(1 - above))
     let beyond = tph lt -180
     let gmg = -vecmax(tdb - 1e9*(1 - beyond))
-    echo case code $code load $load pm $&pm gm $&gmg
+    let dcgain = tdb[0]
+    echo case code $code load $load pm $&pm gm $&gmg dc_gain_db $&dcgain
     if pm < $pm_worst
       set pm_worst = $&pm
     end

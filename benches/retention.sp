@@ -4,9 +4,10 @@ Retention regulator DC error over the 32 codes at 1 uA load
 vdd vdd 0 {vdd}
 vref vrefs 0 {vref}
 rref vrefs vref 200
-iib vdd ibn {ibias}
-rib ibn nbias 1k
-xnd nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibias vdd ibias {ibias}
+vpd pd 0 0
+vclr clr 0 0
+xbias vdd 0 ibias pd clr nbias bias
 
 * CONTROLS
 * One sweep source carries the code, decoded into five bits at VDD levels.
@@ -27,16 +28,22 @@ rret vdd ret 1k
 * DUT AND LOAD
 xret vdd 0 vref nbias reg_on ret code0 code1 code2 code3 code4 vdda retention
 iload vdda 0 1u
-carr vdda 0 1.85p
-chdr vdda vdd 6p
 
-* ERRORS IN MV
+* HELD STATE
+* The block is judged in the hold after its entry, with the entry latch set. The entry loop also
+* has a DC solution with that latch balanced at mid-level, which the sweep can step into, so a
+* resistor holds the latch's output up. In the hold that output is at VDD and the resistor carries
+* nothing; latch_pull_na shows that it stayed so.
+rhold vdd xret.done 10k
+
+* ERRORS IN MV, WORST OVER THE 32 CODES
 .meas dc err_max_mv max par('1000*(v(vdda)-0.1-0.016*floor(v(code)+0.5))')
 .meas dc err_min_mv min par('1000*(v(vdda)-0.1-0.016*floor(v(code)+0.5))')
 .meas dc tap_err_max_mv max par('1000*(v(xret.tap)-0.1-0.016*floor(v(code)+0.5))')
 .meas dc tap_err_min_mv min par('1000*(v(xret.tap)-0.1-0.016*floor(v(code)+0.5))')
 .meas dc ota_err_max_mv max par('1000*(v(vdda)-v(xret.tap))')
 .meas dc ota_err_min_mv min par('1000*(v(vdda)-v(xret.tap))')
+.meas dc latch_pull_na max par('1e9*(v(vdd)-v(xret.done))/10e3')
 
 .control
 set num_threads=1
