@@ -3,8 +3,8 @@ Vetsel read access: rows 15 and 14 written complementary, read 15, 14, 15
 .include macro_fixture.inc
 
 * CLOCK
-* gated low through the power-up, then 50 MHz from 17 us after PD falls
-vclk clk_s 0 pulse(0 {vdd} 18.4u 100p 100p 9.9n 20n)
+* gated low through the power-up, then 50 MHz from 14 us after PD falls
+vclk clk_s 0 pulse(0 {vdd} 15.4u 100p 100p 9.9n 20n)
 * MACRO
 xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 addr2 addr3 re we
 + csel0 csel1 din0 din1 din2 din3 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 rdy vetsel_macro
@@ -16,7 +16,7 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-save vdd clk rdy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+save vdd clk rdy xm.sae xm.bl0 xm.blb0 xm.bl1 xm.blb1 xm.bl2 xm.blb2 xm.bl3 xm.blb3 xm.bl4 xm.blb4 xm.bl5 xm.blb5 xm.bl6 xm.blb6 xm.bl7 xm.blb7 xm.bl8 xm.blb8 xm.bl9 xm.blb9 xm.bl10 xm.blb10 xm.bl11 xm.blb11 xm.bl12 xm.blb12 xm.bl13 xm.blb13 xm.bl14 xm.blb14 xm.bl15 xm.blb15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 let vddv = @vdd[dc]
 let clock_spec = @vclk[pulse]
 let t_clock = clock_spec[2]
@@ -24,7 +24,7 @@ let t_clock = clock_spec[2]
 * POWER-UP
 let now = 200n
 stop when time > $&now
-tran 10p 19u 0 5n
+tran 10p 16u 0 5n
 alter vclr dc = $&vddv
 let now = 1.4u
 delete all
@@ -91,7 +91,7 @@ let t_third = t_clock + 20n * 10 - 1n
 echo "read edge $&t_second"
 echo "read edge $&t_third"
 echo "rdy_first = $&rdy_first"
-wrdata access.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+wrdata access.txt v(clk) v(xm.sae) v(xm.bl0) v(xm.blb0) v(xm.bl1) v(xm.blb1) v(xm.bl2) v(xm.blb2) v(xm.bl3) v(xm.blb3) v(xm.bl4) v(xm.blb4) v(xm.bl5) v(xm.blb5) v(xm.bl6) v(xm.blb6) v(xm.bl7) v(xm.blb7) v(xm.bl8) v(xm.blb8) v(xm.bl9) v(xm.blb9) v(xm.bl10) v(xm.blb10) v(xm.bl11) v(xm.blb11) v(xm.bl12) v(xm.blb12) v(xm.bl13) v(xm.blb13) v(xm.bl14) v(xm.blb14) v(xm.bl15) v(xm.blb15) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 quit
 .endc
 .end

@@ -6,24 +6,26 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {0.95*vdd}
 vsw sw 0 0
 
-* ARRAY
-xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdda 0 array
-rwl0 wl0 0 100
-rwl1 wl1 0 100
-rwl2 wl2 0 100
-rwl3 wl3 0 100
-rwl4 wl4 0 100
-rwl5 wl5 0 100
-rwl6 wl6 0 100
-rwl7 wl7 0 100
-rwl8 wl8 0 100
-rwl9 wl9 0 100
-rwl10 wl10 0 100
-rwl11 wl11 0 100
-rwl12 wl12 0 100
-rwl13 wl13 0 100
-rwl14 wl14 0 100
-rwl15 wl15 vdd 100
+* CRITICAL ROW
+* The row's 16 cells alone: in a DC butterfly the other rows sit with their wordlines off on
+* bitlines held at VDD and carry no current, so they change nothing but the run time.
+rwl wl vdd 100
+xc0 bl0 blb0 wl vdda 0 bitcell
+xc1 bl1 blb1 wl vdda 0 bitcell
+xc2 bl2 blb2 wl vdda 0 bitcell
+xc3 bl3 blb3 wl vdda 0 bitcell
+xc4 bl4 blb4 wl vdda 0 bitcell
+xc5 bl5 blb5 wl vdda 0 bitcell
+xc6 bl6 blb6 wl vdda 0 bitcell
+xc7 bl7 blb7 wl vdda 0 bitcell
+xc8 bl8 blb8 wl vdda 0 bitcell
+xc9 bl9 blb9 wl vdda 0 bitcell
+xc10 bl10 blb10 wl vdda 0 bitcell
+xc11 bl11 blb11 wl vdda 0 bitcell
+xc12 bl12 blb12 wl vdda 0 bitcell
+xc13 bl13 blb13 wl vdda 0 bitcell
+xc14 bl14 blb14 wl vdda 0 bitcell
+xc15 bl15 blb15 wl vdda 0 bitcell
 rbl0 bl0 vdd 100
 rblb0 blb0 vdd 100
 rbl1 bl1 vdd 100
@@ -58,46 +60,46 @@ rbl15 bl15 vdd 100
 rblb15 blb15 vdd 100
 
 * LOOP BREAK
-* Each node of row 15 is forced in turn from the sweep source; the other side stays free.
-rq0 xarr.xr15c0.q sw 1e-3
-rqb0 xarr.xr15c0.qb sw 1e15
-rq1 xarr.xr15c1.q sw 1e-3
-rqb1 xarr.xr15c1.qb sw 1e15
-rq2 xarr.xr15c2.q sw 1e-3
-rqb2 xarr.xr15c2.qb sw 1e15
-rq3 xarr.xr15c3.q sw 1e-3
-rqb3 xarr.xr15c3.qb sw 1e15
-rq4 xarr.xr15c4.q sw 1e-3
-rqb4 xarr.xr15c4.qb sw 1e15
-rq5 xarr.xr15c5.q sw 1e-3
-rqb5 xarr.xr15c5.qb sw 1e15
-rq6 xarr.xr15c6.q sw 1e-3
-rqb6 xarr.xr15c6.qb sw 1e15
-rq7 xarr.xr15c7.q sw 1e-3
-rqb7 xarr.xr15c7.qb sw 1e15
-rq8 xarr.xr15c8.q sw 1e-3
-rqb8 xarr.xr15c8.qb sw 1e15
-rq9 xarr.xr15c9.q sw 1e-3
-rqb9 xarr.xr15c9.qb sw 1e15
-rq10 xarr.xr15c10.q sw 1e-3
-rqb10 xarr.xr15c10.qb sw 1e15
-rq11 xarr.xr15c11.q sw 1e-3
-rqb11 xarr.xr15c11.qb sw 1e15
-rq12 xarr.xr15c12.q sw 1e-3
-rqb12 xarr.xr15c12.qb sw 1e15
-rq13 xarr.xr15c13.q sw 1e-3
-rqb13 xarr.xr15c13.qb sw 1e15
-rq14 xarr.xr15c14.q sw 1e-3
-rqb14 xarr.xr15c14.qb sw 1e15
-rq15 xarr.xr15c15.q sw 1e-3
-rqb15 xarr.xr15c15.qb sw 1e15
+* Each node is forced in turn from the sweep source; the other side stays free.
+rq0 xc0.q sw 1e-3
+rqb0 xc0.qb sw 1e15
+rq1 xc1.q sw 1e-3
+rqb1 xc1.qb sw 1e15
+rq2 xc2.q sw 1e-3
+rqb2 xc2.qb sw 1e15
+rq3 xc3.q sw 1e-3
+rqb3 xc3.qb sw 1e15
+rq4 xc4.q sw 1e-3
+rqb4 xc4.qb sw 1e15
+rq5 xc5.q sw 1e-3
+rqb5 xc5.qb sw 1e15
+rq6 xc6.q sw 1e-3
+rqb6 xc6.qb sw 1e15
+rq7 xc7.q sw 1e-3
+rqb7 xc7.qb sw 1e15
+rq8 xc8.q sw 1e-3
+rqb8 xc8.qb sw 1e15
+rq9 xc9.q sw 1e-3
+rqb9 xc9.qb sw 1e15
+rq10 xc10.q sw 1e-3
+rqb10 xc10.qb sw 1e15
+rq11 xc11.q sw 1e-3
+rqb11 xc11.qb sw 1e15
+rq12 xc12.q sw 1e-3
+rqb12 xc12.qb sw 1e15
+rq13 xc13.q sw 1e-3
+rqb13 xc13.qb sw 1e15
+rq14 xc14.q sw 1e-3
+rqb14 xc14.qb sw 1e15
+rq15 xc15.q sw 1e-3
+rqb15 xc15.qb sw 1e15
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vsw 0 2.0 0.005
-wrdata snm_q.txt v(xarr.xr15c0.qb) v(xarr.xr15c1.qb) v(xarr.xr15c2.qb) v(xarr.xr15c3.qb) v(xarr.xr15c4.qb) v(xarr.xr15c5.qb) v(xarr.xr15c6.qb) v(xarr.xr15c7.qb) v(xarr.xr15c8.qb) v(xarr.xr15c9.qb) v(xarr.xr15c10.qb) v(xarr.xr15c11.qb) v(xarr.xr15c12.qb) v(xarr.xr15c13.qb) v(xarr.xr15c14.qb) v(xarr.xr15c15.qb)
+wrdata snm_q.txt v(xc0.qb) v(xc1.qb) v(xc2.qb) v(xc3.qb) v(xc4.qb) v(xc5.qb) v(xc6.qb) v(xc7.qb) v(xc8.qb) v(xc9.qb) v(xc10.qb) v(xc11.qb) v(xc12.qb) v(xc13.qb) v(xc14.qb) v(xc15.qb)
 alter rq0 1e15
 alter rqb0 1e-3
 alter rq1 1e15
@@ -131,7 +133,7 @@ alter rqb14 1e-3
 alter rq15 1e15
 alter rqb15 1e-3
 dc vsw 0 2.0 0.005
-wrdata snm_qb.txt v(xarr.xr15c0.q) v(xarr.xr15c1.q) v(xarr.xr15c2.q) v(xarr.xr15c3.q) v(xarr.xr15c4.q) v(xarr.xr15c5.q) v(xarr.xr15c6.q) v(xarr.xr15c7.q) v(xarr.xr15c8.q) v(xarr.xr15c9.q) v(xarr.xr15c10.q) v(xarr.xr15c11.q) v(xarr.xr15c12.q) v(xarr.xr15c13.q) v(xarr.xr15c14.q) v(xarr.xr15c15.q)
+wrdata snm_qb.txt v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q) v(xc4.q) v(xc5.q) v(xc6.q) v(xc7.q) v(xc8.q) v(xc9.q) v(xc10.q) v(xc11.q) v(xc12.q) v(xc13.q) v(xc14.q) v(xc15.q)
 quit
 .endc
 .end

@@ -15,8 +15,8 @@ keep_q, keep_qb = sweep_q <= vdda + 1e-9, sweep_qb <= vdda + 1e-9
 
 margins = []
 for column in range(16):
-    qb = forced_q[f"v(xarr.xr15c{column}.qb)"]
-    q = forced_qb[f"v(xarr.xr15c{column}.q)"]
+    qb = forced_q[f"v(xc{column}.qb)"]
+    q = forced_qb[f"v(xc{column}.q)"]
     margins.append(static_noise_margin(sweep_q[keep_q], qb[keep_q], sweep_qb[keep_qb], q[keep_qb]))
 
 print(f"read_snm_mv = {1000 * min(margins):.2f}")

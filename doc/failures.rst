@@ -152,3 +152,29 @@ To save the first ramp, the macro bench was tried from an operating point in act
 load of a whole signoff run the operating point took over 15 minutes or stopped with too many
 iterations at the first time step, because the latches of an active macro have no preferred state at
 DC. The bench brings the array up from power-down again.
+
+Bench set-up time growing with the square of the device count
+-------------------------------------------------------------
+
+A read bench run at ss_cold took 194 to 214 CPU seconds and 2.8 GB, and a snm bench run on the whole
+array 48 CPU seconds and 1.3 GB, although the snm bench's DC sweeps took only 9 s. ngspice's own
+timers (``rusage all``) showed where the rest goes: every sky130 transistor is a subcircuit that
+carries its model bins, and expanding them took 26 s for the 1536 devices of the array and 169 s for
+the whole macro, with a further 7 to 37 s of parsing. A deck of 1600 bare nfet_01v8 devices took
+31 to 44 s to expand and one of 3200 took 175 s, so the time grows with the square of the device
+count, and the memory (about 1 MB a device) with the count. Neither the kit's model set nor the
+simulator is ours to change, so the fix is in the benches. The snm bench now holds the critical
+row's 16 cells alone, which changes nothing in a DC butterfly (the other rows sit with their
+wordlines off on bitlines held at VDD), and takes about 1.3 s and 100 MB a run. The read, macro and
+leakage benches need the whole macro and keep its set-up cost of about two minutes.
+
+Read bench started from an active operating point
+-------------------------------------------------
+
+To shorten the read bench, its power-up was replaced by an operating point in active mode (VDDA,
+the header gate and the RDY latch set by .ic, the cells in a checkerboard), which cut the simulated
+time from 19 us to 0.56 us. The operating point needed dynamic gmin stepping, and the run took
+193.6 CPU seconds against 194.5 s for the bench with its power-up, at ss_cold with no mismatch. The
+access time from the operating point was also 0.1 ns shorter (2.847 against 2.951 ns), so it hid
+part of the worst case. The bench keeps its power-up, with the first clock 14 us after PD falls
+rather than 17 us.
