@@ -2,41 +2,71 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/vetsel.toml
 CORNER ?= tt
+# a whole-macro run holds about 3 GB, so the parallel runs are bounded by memory as well as cores
+JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3400000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all keyread test pytest signoff cells snm-fs drv clean
+.PHONY: all keyread test pytest signoff cells gds snm-fs drv crossings clean
 
 all: keyread
 
 # power-up and read-out at the chosen corner for two mismatch draws (two devices), with the figures
-# and the first device's 256 bits
-keyread: cells
-	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER) --samples 2
-	@grep -h "^power-up row" build/signoff/vetsel.sim.macro/spec/macro/$(CORNER)_sample_1/run.log
+# and the first device's 256 bits. A missed row is reported and does not fail the target; a
+# simulation that failed does.
+keyread: cells gds
+	@mkdir -p build
+	@$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER) --samples 2 > build/keyread.log 2>&1; status=$$?; \
+	cat build/keyread.log; \
+	if grep -q "runs failed\|not measured\|SIGNOFF ERROR" build/keyread.log || ! grep -q "^row " build/keyread.log; then \
+		echo "keyread: the simulation failed"; exit 1; \
+	fi; \
+	grep -h "^power-up row" build/signoff/vetsel.sim.macro/spec/macro/$(CORNER)_sample_1/run.log \
+		|| { echo "keyread: no key in the run log"; exit 1; }; \
+	missed=$$(sed -n 's/^row \([^,]*\), missed.*/\1/p' build/keyread.log | tr '\n' ' '); \
+	if [ -n "$$missed" ]; then echo "keyread: rows missed: $$missed"; \
+	elif [ $$status -ne 0 ]; then echo "keyread: signoff sim failed"; exit 1; \
+	else echo "keyread: every row met"; fi
 
 cells: cells/array.spice
 
 cells/array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py
 
+# drawn array; Magic exits 0 after a Tcl error, so the GDS, written last, is checked instead
+gds: build/gds/array.gds
+
+build/gds/array.gds: layout/array.tcl
+	rm -f $@
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/array.tcl \
+		< /dev/null > build/gds/array.log 2>&1
+	@test -s $@ || { tail -n 20 build/gds/array.log; exit 1; }
+	@grep "DRC" build/gds/array.log
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells gds
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 
 # least read SNM lobe over 30 samples of the critical row at fs_hot (design review R9)
-snm-fs: cells
+snm-fs: cells gds
 	$(SIGNOFF) sim $(CONFIG) snm --corner fs_hot --samples 30
 
 # DRV of the critical row against its butterflies, one run at the chosen corner
-drv: cells
-	$(SIGNOFF) sim benches/drv.toml drv --corner $(CORNER) --samples 0
+drv: cells gds
+	$(SIGNOFF) sim $(CONFIG) drv --corner $(CORNER) --samples 0
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := ramp retention loop ret_entry periph sense snm read leakage drv
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_rc_high,ss_cold_rc_low
+crossings: cells gds
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings
 
 clean:
 	rm -rf build

@@ -53,8 +53,6 @@ rbl14 xm.bl14 0 1e15
 rblb14 xm.blb14 0 1e15
 rbl15 xm.bl15 0 1e15
 rblb15 xm.blb15 0 1e15
-* the lumped rows hold their 1, so their latch is no bistable node for the solver
-rlump xm.xarr.oqb 0 1e15
 * the gated periphery supply, held at VSS for the operating points as its power gate does
 rvddp xm.vddp 0 1e15
 * loop break of row 15
@@ -92,8 +90,6 @@ rq15 xm.xarr.xr15c15.q sw 1e15
 rqb15 xm.xarr.xr15c15.qb sw 1e15
 
 .control
-* Pins are DC levels altered between stops, which the solver cannot see coming, so every advance
-* after a change first stops at 10 ps and then at doubling offsets to keep the steps short at edges.
 set num_threads=1
 option klu
 * Every node gets 1e14 ohm to ground. Without it KLU finds the unpowered macro singular, the
@@ -124,7 +120,6 @@ alter iib dc = 0
 alter vpd dc = 0
 alter rlevel 1e-3
 alter rwl 1e-3
-alter rlump 1e-3
 alter rvddp 1e-3
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter rbl$c 1e-3
@@ -145,7 +140,6 @@ wrdata bf_qb.txt v(level) v(sw) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xar
 delete all
 alter rlevel 1e15
 alter rwl 1e15
-alter rlump 1e15
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter rbl$c 1e15
   alter rblb$c 1e15
@@ -154,21 +148,14 @@ end
 set ngbehavior=hsa
 source drv_compat.cmd
 
-* STEPPED CODES
-shell python3 $ROOT/benches/drv_codes.py
-load codes1.raw
-set codes1 = ( $&codes )
-load codes0.raw
-set codes0 = ( $&codes )
-echo "stepped codes pattern 1: $codes1"
-echo "stepped codes pattern 0: $codes0"
-
 * TRANSIENT
 * Supplies and bias come back before the operating point, which is taken in power-down with
 * VDDP still pinned at VSS, as its power gate holds it. The pin goes at the first stop.
 * Powering up inside the transient instead, from the unpowered DC state, took minutes for
 * the first 50 ns. The DC plots go first, since a stop is checked against the last plot's
-* scale and would be dropped as lying in the past.
+* scale and would be dropped as lying in the past. drv_codes.py writes the stepped codes, the
+* pins' waves and the sequencer's samples into drv_run.cmd.
+option method=gear
 save vdd rdy xm.vdda v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
 destroy all
 alter vdd dc = $&vddv
@@ -176,222 +163,12 @@ alter vpd dc = $&vddv
 alter vibs dc = $&vddv
 alter iib dc = $&ibiasv
 alter vvref dc = $&vrefv
-let now = 100n
-stop when time > $&now
-tran 20p 2m 0 100n
-alter rvddp 1e15
-let edge = now
-let now = now + 1u
-let offset = 10p
-while edge + offset < now
-  let mark = edge + offset
-  delete all
-  stop when time > $&mark
-  resume
-  let offset = 2 * offset
-end
-delete all
-stop when time > $&now
-resume
-alter vclr dc = $&vddv
-let edge = now
-let now = now + 1.2u
-let offset = 10p
-while edge + offset < now
-  let mark = edge + offset
-  delete all
-  stop when time > $&mark
-  resume
-  let offset = 2 * offset
-end
-delete all
-stop when time > $&now
-resume
-alter vpd dc = 0
-let edge = now
-let now = now + 100n
-let offset = 10p
-while edge + offset < now
-  let mark = edge + offset
-  delete all
-  stop when time > $&mark
-  resume
-  let offset = 2 * offset
-end
-delete all
-stop when time > $&now
-resume
-alter vclr dc = 0
-let edge = now
-let now = now + 1u
-let offset = 10p
-while edge + offset < now
-  let mark = edge + offset
-  delete all
-  stop when time > $&mark
-  resume
-  let offset = 2 * offset
-end
-delete all
-stop when time > $&now
-resume
-let limit = now + 20u
-delete all
-stop when v(rdy) > $&half
-stop when time > $&limit
-resume
-let now = time[length(time) - 1]
-* row 15, and 200 ns for the clamps to release the bitlines to precharge, as after every ramp
 alter vaddr0 dc = $&vddv
 alter vaddr1 dc = $&vddv
 alter vaddr2 dc = $&vddv
 alter vaddr3 dc = $&vddv
-let edge = now
-let now = now + 200n
-let offset = 10p
-while edge + offset < now
-  let mark = edge + offset
-  delete all
-  stop when time > $&mark
-  resume
-  let offset = 2 * offset
-end
-delete all
-stop when time > $&now
-resume
-
-foreach pattern 1 0
-  if $pattern = 1
-    set codes = ( $codes1 )
-  else
-    set codes = ( $codes0 )
-  end
-  foreach code $codes
-    * write the pattern into row 15
-    let lv = $pattern * vddv
-    alter vdin0 dc = $&lv
-    alter vdin1 dc = $&lv
-    alter vdin2 dc = $&lv
-    alter vdin3 dc = $&lv
-    alter vwe dc = $&vddv
-    let g = 0
-    while g < 4
-      let lv = (g - 2 * floor(g / 2)) * vddv
-      alter vcsel0 dc = $&lv
-      let lv = floor(g / 2) * vddv
-      alter vcsel1 dc = $&lv
-      let edge = now
-      let now = now + 10n
-      let offset = 10p
-      while edge + offset < now
-        let mark = edge + offset
-        delete all
-        stop when time > $&mark
-        resume
-        let offset = 2 * offset
-      end
-      delete all
-      stop when time > $&now
-      resume
-      alter vclk dc = $&vddv
-      let edge = now
-      let now = now + 10n
-      let offset = 10p
-      while edge + offset < now
-        let mark = edge + offset
-        delete all
-        stop when time > $&mark
-        resume
-        let offset = 2 * offset
-      end
-      delete all
-      stop when time > $&now
-      resume
-      alter vclk dc = 0
-      let g = g + 1
-    end
-    alter vwe dc = 0
-
-    * retention at the code: settle, then the 20 us hold
-    let rest = $code
-    let b = 0
-    while b < 5
-      set bs = "$&b"
-      let lv = (rest - 2 * floor(rest / 2)) * vddv
-      alter vcode{$bs} dc = $&lv
-      let rest = floor(rest / 2)
-      let b = b + 1
-    end
-    let edge = now
-    let now = now + 20n
-    let offset = 10p
-    while edge + offset < now
-      let mark = edge + offset
-      delete all
-      stop when time > $&mark
-      resume
-      let offset = 2 * offset
-    end
-    delete all
-    stop when time > $&now
-    resume
-    let t_hold = now
-    alter vret dc = $&vddv
-    let edge = now
-    let now = now + 24u
-    let offset = 10p
-    while edge + offset < now
-      let mark = edge + offset
-      delete all
-      stop when time > $&mark
-      resume
-      let offset = 2 * offset
-    end
-    delete all
-    stop when time > $&now
-    resume
-    alter vret dc = 0
-    let t_restore = now
-
-    * restore and read
-    let edge = now
-    let now = now + 1u
-    let offset = 10p
-    while edge + offset < now
-      let mark = edge + offset
-      delete all
-      stop when time > $&mark
-      resume
-      let offset = 2 * offset
-    end
-    delete all
-    stop when time > $&now
-    resume
-    let limit = now + 20u
-    delete all
-    stop when v(rdy) > $&half
-    stop when time > $&limit
-    resume
-    let now = time[length(time) - 1]
-    let edge = now
-    let now = now + 200n
-    delete all
-    stop when time > $&now
-    resume
-    let last = length(time) - 1
-    let held = 0
-    let weight = 1
-    let col = 0
-    while col < 16
-      set cs = "$&col"
-      let bit = v(xm.xarr.xr15c{$cs}.q)[last] gt v(xm.vdda)[last] / 2
-      let held = held + (bit eq $pattern) * weight
-      let weight = 2 * weight
-      let col = col + 1
-    end
-    echo "drv pattern $pattern code $code held $&held hold $&t_hold restore $&t_restore"
-  end
-end
+shell python3 $ROOT/benches/drv_codes.py $&vddv
+source drv_run.cmd
 wrdata drv_q.txt v(xm.vdda) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
 quit
 .endc

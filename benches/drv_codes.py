@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from vetsel.drv import butterfly_drv, stepped_codes  # noqa: E402
+from vetsel.drv import butterfly_drv, schedule, stepped_codes  # noqa: E402
 from vetsel.measure import MeasureError, read_table  # noqa: E402
 
 forced_q = read_table("bf_q.txt")
@@ -31,11 +31,33 @@ with open("drv_butterfly.txt", "w") as table:
     for column, (drv1, drv0) in enumerate(drvs):
         table.write(f"{column} {drv1:.3f} {drv0:.3f}\n")
 
-# CODES FOR THE TRANSIENT
-# ngspice loads them back as a one-vector ASCII raw file
-for pattern, index in ((1, 0), (0, 1)):
-    codes = stepped_codes([drv[index] for drv in drvs])
-    lines = ["Title: stepped codes", "Date: none", f"Plotname: codes{pattern}", "Flags: real",
-             "No. Variables: 1", f"No. Points: {len(codes)}", "Variables:", "\t0\tcodes\tnotype", "Values:"]
-    lines += [f" {number}\t{float(code)}" for number, code in enumerate(codes)]
-    Path(f"codes{pattern}.raw").write_text("\n".join(lines) + "\n")
+# TRANSIENT
+# The pins are piecewise-linear sources set before the run, so every edge is a breakpoint of the
+# solver. The sequencer only samples: RDY and row 15 after each code's wait.
+codes = {1: stepped_codes([drv[0] for drv in drvs]), 0: stepped_codes([drv[1] for drv in drvs])}
+if len(sys.argv) != 2:
+    raise MeasureError("drv_codes: give VDD as the one argument")
+vdd = float(sys.argv[1])
+waves, first_check, samples = schedule(codes, vdd)
+columns = range(16)
+lines = ["*ng_script", f'echo "stepped codes pattern 1: {" ".join(map(str, codes[1]))}"',
+         f'echo "stepped codes pattern 0: {" ".join(map(str, codes[0]))}"']
+for name, wave in waves.items():
+    corners = " ".join(f"{time:.12g} {level:.6g}" for time, level in wave.corners)
+    lines.append(f"alter @{name}[pwl] = [ {corners} ]")
+t_stop = samples[-1][4] + 100e-9
+lines += ["let timeouts = 0", "stop when time > 100n", f"tran 10n {t_stop:.12g} 0 200n", "alter rvddp 1e15",
+          "delete all", f"stop when time > {first_check:.12g}", "resume",
+          "let last = length(time) - 1",
+          "if v(rdy)[last] < half", '  echo "first ramp: no RDY by the sample, a time-out"',
+          "  let timeouts = timeouts + 1", "end"]
+for pattern, code, hold, restore, sample in samples:
+    lines += ["delete all", f"stop when time > {sample:.12g}", "resume", "let last = length(time) - 1",
+              "if v(rdy)[last] < half", f'  echo "pattern {pattern} code {code}: no RDY by the sample, a time-out"',
+              "  let timeouts = timeouts + 1", "end", "let held = 0"]
+    for column in columns:
+        kept = "gt" if pattern else "lt"
+        lines.append(f"let held = held + {2 ** column} * (v(xm.xarr.xr15c{column}.q)[last] {kept} v(xm.vdda)[last] / 2)")
+    lines.append(f'echo "drv pattern {pattern} code {code} held $&held hold {hold:.12g} restore {restore:.12g}"')
+lines += ["delete all", "resume", 'echo "rdy_timeouts = $&timeouts"']
+Path("drv_run.cmd").write_text("\n".join(lines) + "\n")

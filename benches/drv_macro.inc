@@ -19,47 +19,44 @@ xr15c14 bl14 blb14 wl15 vdda vss bitcell
 xr15c15 bl15 blb15 wl15 vdda vss bitcell
 
 * OTHER ROWS
-* The 240 cells of rows 0 to 14 as one cross-coupled pair 240 times as wide, holding a 1, and the
-* 15 access devices on each bitline as one 15 times as wide. They give the other rows' leakage and
-* junction capacitance on VDDA and the bitlines.
-xopdq oq oqb vss vss sky130_fd_pr__nfet_01v8 w=201.6 l=0.15 ad=58.46 as=58.46 pd=403.78 ps=403.78
-xopdb oqb oq vss vss sky130_fd_pr__nfet_01v8 w=201.6 l=0.15 ad=58.46 as=58.46 pd=403.78 ps=403.78
-xopuq oq oqb vdda vdda sky130_fd_pr__pfet_01v8 w=100.8 l=0.15 ad=29.23 as=29.23 pd=202.18 ps=202.18
-xopub oqb oq vdda vdda sky130_fd_pr__pfet_01v8 w=100.8 l=0.15 ad=29.23 as=29.23 pd=202.18 ps=202.18
-* a 1 is held so the lumped pair does not sit at its metastable point
-xohold oqb vdda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoab0 bl0 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb0 blb0 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab1 bl1 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb1 blb1 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab2 bl2 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb2 blb2 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab3 bl3 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb3 blb3 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab4 bl4 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb4 blb4 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab5 bl5 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb5 blb5 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab6 bl6 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb6 blb6 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab7 bl7 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb7 blb7 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab8 bl8 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb8 blb8 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab9 bl9 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb9 blb9 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab10 bl10 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb10 blb10 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab11 bl11 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb11 blb11 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab12 bl12 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb12 blb12 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab13 bl13 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb13 blb13 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab14 bl14 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb14 blb14 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoab15 bl15 vss oq vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
-xoabb15 blb15 vss oqb vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+* The 240 cells of rows 0 to 14 hold a 1, and their leakage and junction capacitance are lumped.
+* The lumped devices are tied, not cross-coupled, so they cannot regenerate into a crowbar on VDDA.
+* off pull-up of the low side and off pull-down of the high side, 240 of each
+xolpu vss vdda vdda vdda sky130_fd_pr__pfet_01v8 w=100.8 l=0.15 ad=29.23 as=29.23 pd=202.18 ps=202.18
+xolpd vdda vss vss vss sky130_fd_pr__nfet_01v8 w=201.6 l=0.15 ad=58.46 as=58.46 pd=403.78 ps=403.78
+* 15 access devices on each bitline, to the high node on BL and the low node on BLB
+xoab0 bl0 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb0 blb0 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab1 bl1 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb1 blb1 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab2 bl2 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb2 blb2 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab3 bl3 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb3 blb3 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab4 bl4 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb4 blb4 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab5 bl5 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb5 blb5 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab6 bl6 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb6 blb6 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab7 bl7 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb7 blb7 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab8 bl8 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb8 blb8 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab9 bl9 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb9 blb9 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab10 bl10 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb10 blb10 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab11 bl11 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb11 blb11 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab12 bl12 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb12 blb12 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab13 bl13 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb13 blb13 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab14 bl14 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb14 blb14 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoab15 bl15 vss vdda vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xoabb15 blb15 vss vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.18 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
 * ESTIMATED WIRE, as in the array
 cwl0 wl0 vss 16f
@@ -126,7 +123,6 @@ xsup vdd vss nbias pd_s clr_s hdr_on blclamp rdy vdda bl0 bl1 bl2 bl3 bl4 bl5 bl
 xret vdd vss vref nbias reg_on ret_s code0 code1 code2 code3 code4 vdda retention
 
 * ARRAY AND ROWS
-* only the critical row is simulated, the other rows are a lumped load
 xdec a0 a1 a2 a3 wlen allon wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vss row_decoder
 xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdda vss critical_row
 

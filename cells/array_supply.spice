@@ -7,8 +7,10 @@
 * ff_hot, so the gates use 0.5 um channels.
 xinv_pd pd pd_n vdd vss inv l=0.5
 xinv_clr clr clr_n vdd vss inv l=0.5
-xnand_replica pd clr replica_n vdd vss nand2 l=0.5
-xinv_replica replica_n replica vdd vss inv l=0.5
+xnand_clear pd clr clear_n vdd vss nand2 l=0.5
+xnand_exit hdr_on exit_arm pd_n exit_n vdd vss nand3 l=0.5
+xnand_replica clear_n exit_n replica vdd vss nand2 l=0.5
+xinv_replica replica replica_n vdd vss inv l=0.5
 xnand_ramp pd_n hdr_on ramp_n vdd vss nand2 l=0.5
 xinv_ramp ramp_n ramp vdd vss inv l=0.5
 xnand_bias pd clr_n bias_on vdd vss nand2 l=0.5
@@ -35,6 +37,22 @@ xreplica_switch header_gate replica replica_mid vss sky130_fd_pr__nfet_01v8 w=0.
 * 4/1 mirror: about 2.4 uA pulls the gate from VDD to threshold in about 0.3 us; the short
 * channel keeps the gate load on nbias small so the bias returns quickly after power-down
 xreplica_sink replica_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* GATE PRE-BIAS ON LEAVING RETENTION
+* The gate rests at VDD through the hold. exit_arm is charged in retention and runs down in about
+* 0.35 us once the header is enabled, and the replica pulls the gate towards threshold in that
+* window while the regulator still holds VDDA. A longer window let the header run at the replica's
+* current, and VDDA rose 0.5 V in 0.5 us. PD discharges exit_arm at once, so a key ramp never
+* sees it.
+* 0.42/1: weak, so the glitch of release as PD falls leaves no charge
+xexit_set exit_arm release_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_release release release_n vdd vss inv l=0.5
+xexit_switch exit_arm hdr_on exit_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1/4 mirror: about 0.2 uA
+xexit_sink exit_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xexit_reset exit_arm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 0.07 pF: with the sink, the pre-bias window
+xexit_cap exit_arm vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * HEADER TURN-OFF
 * Power-down raises the gate with about half the clamp current. VDDA then falls while the
@@ -69,8 +87,9 @@ xinv_clamp clamp_n clamp vdd vss inv l=0.5
 xclamp vdda clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnand_strong hold bias_on strong_n vdd vss nand2 l=0.5
 xinv_strong strong_n strong vdd vss inv l=0.5
-* 2/0.15: about 1 mA, stiff against the wordline edges
-xclamp_strong vdda strong vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10/0.15: about 5 mA, stiff against the wordline edges. The decoder's drivers drop all 16
+* wordlines in about 0.3 ns as PD falls, and a 2 um clamp let VDDA reach -95 mV for 1 ns.
+xclamp_strong vdda strong vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * BITLINE CLAMPS
 * minimum devices: about 0.2 mA each, far more than 16 cells give up in a clear

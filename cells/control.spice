@@ -13,12 +13,14 @@ xallon_n pd clr allon_n vdd vss nand2 wn=0.42 wp=0.42 l=0.5
 xallon allon_n allon vdd vss inv wn=0.84 wp=1.68 l=0.25
 xhdr pd ret hdr_on vdd vss nor2 wn=0.42 wp=0.84 l=0.5
 
-* retention entry and the make-before-break exit: reg_on is set by ret and cleared only by rdy or pd,
-* so the regulator holds VDDA until the header has ramped it past the code
-xrets_n pd ret rets_n vdd vss nor2 wn=0.42 wp=0.84 l=0.5
+* REGULATOR ENABLE
+* Set only by RET with PD low, cleared by PD with priority or by RDY once RET is low, so set and
+* reset are never asserted together. Leaving retention the regulator holds VDDA until RDY.
+xiret ret ret_n vdd vss inv wn=0.42 wp=0.42 l=0.5
+xrets_n pdb ret rets_n vdd vss nand2 wn=0.42 wp=0.42 l=0.5
 xrets rets_n ret_s vdd vss inv wn=0.42 wp=0.42 l=0.5
-xrclr pd rdy rclr_n vdd vss nor2 wn=0.42 wp=0.84 l=0.5
-xrclrb rclr_n rclr vdd vss inv wn=0.42 wp=0.42 l=0.5
+xrdyc rdy ret_n rdy_clr_n vdd vss nand2 wn=0.42 wp=0.42 l=0.5
+xrclr pdb rdy_clr_n rclr vdd vss nand2 wn=0.42 wp=0.42 l=0.5
 xsr1 rclr flag_n reg_on vdd vss nor2 wn=0.42 wp=0.84 l=0.5
 xsr2 ret_s reg_on flag_n vdd vss nor2 wn=0.42 wp=0.84 l=0.5
 

@@ -72,3 +72,72 @@ def test_bistable_lobes_of_a_monostable_cell_hold_one_state():
     lobe1, lobe0 = drv.bistable_lobes(*step_curves(200.0, 250.0, 100.0))
     assert lobe1 == 0.0
     assert lobe0 > 1.0
+
+
+# DRV MACRO WRAPPER
+
+def load_generator():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "drv_macro.py"
+    spec = importlib.util.spec_from_file_location("drv_macro", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_drv_macro_follows_the_top():
+    generator = load_generator()
+    assert generator.TARGET.read_text() == generator.generate(), "run python3 benches/drv_macro.py"
+
+
+def test_drv_macro_swaps_only_the_array():
+    generator = load_generator()
+    top = ".subckt vetsel_macro a b\nxdec a b row_decoder\nxarr a b array\n.ends\n"
+    assert generator.wrapper(top) == ".subckt drv_macro a b\nxdec a b row_decoder\nxarr a b critical_row\n.ends\n"
+
+
+def test_drv_macro_rejects_a_top_without_its_array():
+    generator = load_generator()
+    with pytest.raises(ValueError):
+        generator.wrapper(".subckt vetsel_macro a b\nxdec a b row_decoder\n.ends\n")
+
+
+# TRANSIENT SCHEDULE
+
+def test_schedule_orders_patterns_and_codes():
+    waves, first_check, samples = drv.schedule({1: [5, 4], 0: [3]}, 1.8)
+    assert [(pattern, code) for pattern, code, *_ in samples] == [(1, 5), (1, 4), (0, 3)]
+    for _, _, hold, restore, sample in samples:
+        assert restore - hold == pytest.approx(24e-6)
+        assert sample - restore == pytest.approx(17e-6)
+    assert first_check < samples[0][2]
+
+
+def test_schedule_sets_the_code_before_ret_rises():
+    waves, _, samples = drv.schedule({1: [5], 0: [2]}, 1.8)
+    ret = waves["vret"].corners
+    code0 = waves["vcode0"].corners
+    code1 = waves["vcode1"].corners
+    # code 5 sets bit 0 and code 2 clears it, each before its own RET edge
+    assert code0[1][0] < samples[0][2] and code0[2][1] == pytest.approx(1.8)
+    assert code1[1][0] < samples[1][2] and code1[-1][1] == pytest.approx(1.8)
+    assert [level for _, level in ret] == [0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0]
+
+
+def test_schedule_writes_each_pattern_in_four_cycles():
+    waves, _, _ = drv.schedule({1: [5], 0: [2]}, 1.8)
+    rises = [time for time, level in waves["vclk"].corners[1:] if level == pytest.approx(1.8)]
+    assert len(rises) == 16  # two corners per rising edge, four cycles, two codes
+    assert waves["vdin0"].corners[-1][1] == 0.0 and waves["vdin0"].corners[2][1] == pytest.approx(1.8)
+
+
+def test_schedule_rejects_missing_codes_and_backward_steps():
+    with pytest.raises(MeasureError):
+        drv.schedule({1: [5]}, 1.8)
+    with pytest.raises(MeasureError):
+        drv.schedule({1: [40], 0: [2]}, 1.8)
+    wave = drv.Wave(0.0)
+    wave.step(1e-6, 1.0)
+    with pytest.raises(MeasureError):
+        wave.step(0.5e-6, 0.0)

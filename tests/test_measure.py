@@ -64,6 +64,46 @@ def test_energy_rejects_unequal_arrays():
         measure.energy([0, 1, 2], [1, 1], [1, 1, 1])
 
 
+def test_value_at_interpolates():
+    time = np.array([0.0, 1e-6, 2e-6])
+    assert measure.value_at(time, np.array([0.0, 10.0, 30.0]), 1.5e-6) == pytest.approx(20.0)
+
+
+def test_value_at_fails_outside_the_record():
+    with pytest.raises(MeasureError):
+        measure.value_at(np.array([0.0, 1e-6]), np.array([0.0, 1.0]), 2e-6)
+
+
+def ramp_with_step(step_at):
+    # 0.18 V/us ramp from 0 to 10 us with a 0.5 V step over 30 ns
+    time = np.linspace(0, 10e-6, 2001)
+    wave = 0.18e6 * time + 0.5 * np.clip((time - step_at) / 30e-9, 0, 1)
+    return time, wave
+
+
+def test_steepest_rise_of_a_plain_ramp():
+    time = np.linspace(0, 10e-6, 501)
+    rise = measure.steepest_rise(time, 0.18e6 * time, 0, 10e-6, 200e-9)
+    assert rise == pytest.approx(0.036, rel=1e-6)
+
+
+def test_steepest_rise_finds_a_step():
+    time, wave = ramp_with_step(3e-6)
+    assert measure.steepest_rise(time, wave, 0, 10e-6, 200e-9) == pytest.approx(0.536, rel=1e-3)
+
+
+def test_steepest_rise_ignores_a_fall_and_what_lies_outside():
+    time, wave = ramp_with_step(3e-6)
+    assert measure.steepest_rise(time, -wave, 0, 10e-6, 200e-9) < 0
+    assert measure.steepest_rise(time, wave, 4e-6, 10e-6, 200e-9) == pytest.approx(0.036, rel=1e-3)
+
+
+def test_steepest_rise_rejects_a_window_outside_the_record():
+    time, wave = ramp_with_step(3e-6)
+    with pytest.raises(MeasureError):
+        measure.steepest_rise(time, wave, 0, 12e-6, 200e-9)
+
+
 def test_settle_time_of_a_step_response():
     time = np.linspace(0, 10e-6, 10001)
     wave = 0.5 + 0.1 * np.exp(-time / 1e-6)

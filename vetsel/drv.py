@@ -128,3 +128,69 @@ def bracketed(codes, butterfly_mv):
     """Whether the butterfly DRV lies within one step of the stepped codes' span."""
     drv = max(butterfly_mv, FLOOR_MV)
     return code_mv(min(codes)) - STEP_MV <= drv <= code_mv(max(codes)) + STEP_MV
+
+
+# TRANSIENT SCHEDULE
+
+EDGE = 100e-12
+CYCLE = 20e-9
+HOLD = 24e-6  # 4 us settle and the 20 us hold
+RDY_WAIT = 17e-6  # RET low to the sample; RDY must have come by then at every corner
+PINS = ("vpd", "vclr", "vret", "vwe", "vclk", "vcsel0", "vcsel1", "vdin0", "vdin1", "vdin2", "vdin3",
+        "vcode0", "vcode1", "vcode2", "vcode3", "vcode4")
+
+
+class Wave:
+    """A pin as piecewise-linear corners, starting at a level and stepping with 100 ps edges."""
+
+    def __init__(self, level):
+        self.corners = [(0.0, level)]
+
+    def step(self, time, level):
+        last_time, last_level = self.corners[-1]
+        if time <= last_time:
+            raise MeasureError(f"a pin steps at {time} s, not after its last corner at {last_time} s")
+        if level != last_level:
+            self.corners += [(time, last_level), (time + EDGE, level)]
+
+
+def schedule(codes, vdd):
+    """Pin waves and sample windows of the drv transient.
+
+    codes maps each pattern (1, then 0) to its stepped codes. The run is a clear, a first ramp, then
+    for each pattern and code: four write cycles of row 15, RET high at the code for HOLD, RET low,
+    and a sample of the row RDY_WAIT later. Returns (waves, first_check, samples), samples being
+    (pattern, code, hold_start, restore, sample_time).
+    """
+    if sorted(codes) != [0, 1] or not all(codes.values()):
+        raise MeasureError("both patterns need stepped codes")
+    waves = {name: Wave(0.0) for name in PINS}
+    waves["vpd"] = Wave(vdd)
+    waves["vclr"].step(1.1e-6, vdd)
+    waves["vpd"].step(2.3e-6, 0.0)
+    waves["vclr"].step(2.4e-6, 0.0)
+    first_check = 2.3e-6 + RDY_WAIT
+    now = first_check + 200e-9
+    samples = []
+    for pattern in (1, 0):
+        for code in codes[pattern]:
+            if not 0 <= code < CODES:
+                raise MeasureError(f"code {code} out of range")
+            for bit in range(4):
+                waves[f"vdin{bit}"].step(now, vdd * pattern)
+            waves["vwe"].step(now, vdd)
+            for group in range(4):
+                waves["vcsel0"].step(now + CYCLE * group, vdd * (group & 1))
+                waves["vcsel1"].step(now + CYCLE * group + EDGE, vdd * (group >> 1))
+                waves["vclk"].step(now + CYCLE * group + CYCLE / 2, vdd)
+                waves["vclk"].step(now + CYCLE * (group + 1) - EDGE, 0.0)
+            waves["vwe"].step(now + 4 * CYCLE + 5e-9, 0.0)
+            for bit in range(5):
+                waves[f"vcode{bit}"].step(now + 4 * CYCLE + 10e-9, vdd * (code >> bit & 1))
+            hold = now + 4 * CYCLE + 30e-9
+            waves["vret"].step(hold, vdd)
+            restore = hold + HOLD
+            waves["vret"].step(restore, 0.0)
+            samples.append((pattern, code, hold, restore, restore + RDY_WAIT))
+            now = restore + RDY_WAIT + 50e-9
+    return waves, first_check, samples

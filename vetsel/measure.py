@@ -97,6 +97,36 @@ def energy(time, volts, amps):
     return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(time)))
 
 
+def value_at(time, wave, instant):
+    """The wave at an instant inside the record, interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2:
+        raise MeasureError("time and wave must be equal arrays of two points or more")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{instant} lies outside the record")
+    return float(np.interp(instant, time, wave))
+
+
+def steepest_rise(time, wave, start, end, window):
+    """Largest rise of the wave over any interval of the given length between start and end."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2:
+        raise MeasureError("time and wave must be equal arrays of two points or more")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if window <= 0 or end - start < window or start < time[0] or end > time[-1]:
+        raise MeasureError("the window does not fit between start and end inside the record")
+    # every recorded point is a candidate for either end of the interval
+    keep = (time >= start) & (time <= end)
+    edges = np.concatenate(([start, end], time[keep], time[keep] - window, time[keep] + window))
+    edges = np.unique(edges[(edges >= start) & (edges <= end - window)])
+    return float(np.max(np.interp(edges + window, time, wave) - np.interp(edges, time, wave)))
+
+
 def settle_time(time, wave, target, tolerance, start=0.0):
     """Time from start until wave stays within tolerance of target to the end of the record."""
     time = np.asarray(time, dtype=float)
