@@ -87,9 +87,10 @@ xinv_clamp clamp_n clamp vdd vss inv l=0.5
 xclamp vdda clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnand_strong hold bias_on strong_n vdd vss nand2 l=0.5
 xinv_strong strong_n strong vdd vss inv l=0.5
-* 10/0.15: about 5 mA, stiff against the wordline edges. The decoder's drivers drop all 16
-* wordlines in about 0.3 ns as PD falls, and a 2 um clamp let VDDA reach -95 mV for 1 ns.
-xclamp_strong vdda strong vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 24/0.15: about 12 mA, stiff against the wordline edges. The decoder's drivers drop all 16
+* wordlines in about 0.3 ns as PD falls, which took VDDA to -95 mV through a 2 um clamp and, with
+* the drawn array's coupling, to -75 mV at ff_hot through a 10 um one.
+xclamp_strong vdda strong vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * BITLINE CLAMPS
 * minimum devices: about 0.2 mA each, far more than 16 cells give up in a clear

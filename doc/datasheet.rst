@@ -68,11 +68,23 @@ and the regulator (a folded-cascode OTA with a pfet_01v8_lvt pair, a PMOS pass d
 bleeder) holds it. Leaving retention, the regulator stays on until RDY, so VDDA never falls below
 the code.
 
+Layout
+------
+
+The bitcell array is drawn by a short Magic Tcl script from the PDK's device generators under
+ordinary logic rules. Each 4.5 by 4.0 um cell is mirrored about its centre line, with its own
+substrate and n-well taps, and the cross-coupling is twisted so that q and qb see the same wiring.
+The cells are tiled 16 by 16 with mirrored neighbours. Wordlines, VSS and VDDA run on metal 1 and
+bitlines on metal 2. The array's extraction gives about 20 fF a wordline, 9.5 to 12.6 fF a bitline
+and 424 fF on VDDA.
+
+.. image:: array_layout.png
+
 Results
 -------
 
 The results are tabulated, with the run that made each figure, in the README's Results section.
-Every figure so far comes from the schematic.
+The array is extracted from its layout; the other blocks are schematics.
 
 .. image:: butterfly.png
 

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan,
 and a second time later from the same documents. Each row is a failing case that they showed, its
 severity, the fix carried into the design, and the test or run that covers it with its result so far.
-Results name the run and say whether they come from the schematic or the model. Every result below
-is from the schematic; nothing is extracted yet.
+Results name the run and say whether they come from the schematic, the extracted array or the model.
+The rows V1 to V8 come from a review of the first transistor cut, made by reading its netlists and its
+benches' waveforms, and the rows X1 on from a review of the later changes to the retention entry.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +111,85 @@ is from the schematic; nothing is extracted yet.
      - Butterfly DRVs are turned into tester codes (16 mV steps, 100 mV floor) before selection;
        cells with no measured difference rank last and the selection reports how many it used.
      - vetsel.production.tester_code and select, with tests; the fhd bench is not built.
+   * - V1
+     - The regulator's enable latch had set and reset both asserted in power-down and clear, and it set
+       when PD fell, so VDDA stepped from 0.1 to 0.6 V in 20 to 40 ns at every key power-up and the
+       cells decided on that step.
+     - Serious
+     - reg_on is set by RET with PD low and reset by PD or by RDY with RET low, never both together.
+     - Row ramp_shape (macro bench, steepest VDDA rise in any 200 ns from PD falling to RDY, at most
+       100 mV, every corner, 2 samples). Block runs: 49.2 and 55.9 mV at tt, 53.9 and 60.5 mV at
+       ss_cold, reg_on at most 1 mV through the key read. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): 47.1 to 69.6 mV at every corner (worst ff_hot), 0 errors in all 11 macro runs.
+   * - V2
+     - The retention block ran at half its bias in the macro, because its mirrors were ratioed to a 2/4
+       diode of its own benches and the macro's diode was 4/4.
+     - Serious
+     - One bias cell (bias) is the only source of nbias; the macro and every block bench instantiate
+       it, and every mirror says its current against its diode.
+     - The retention rows and retention_settle, rerun with the bias cell. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): retention errors +5.07 and -3.29 mV at worst, settle 2.64 to 3.43 us.
+   * - V3
+     - The OTA's offset was set by its folding resistors and load mirror, not its pair (sigma 4.9 mV
+       at fs_hot against 1.7 mV planned).
+     - Serious
+     - The pair carries 2 uA of each 3 uA folding sink, the cascodes and load mirror 1 uA, and the
+       pair is 400 um a side.
+     - Rows retention_error_high and _low (30 samples, every corner). Block runs: +5.07 and -3.29 mV
+       at worst (fs_hot and ff_hot), output minus tap sigma 1.22 to 1.26 mV, tap minus code 0.16 to
+       0.17 mV. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): +5.07 mV (fs_hot) and -3.29 mV (ff_hot), met at every corner.
+   * - V4
+     - The drv bench's figure was a solver artefact: one trapezoidal step across RDY's edge, a lumped
+       load that became a crowbar, and a wait that logged its time-out as RDY.
+     - Serious
+     - Gear, PWL pins and a 200 ns step limit, off devices for the other 15 rows' load, and a wait that
+       counts its time-outs; the bench is in the configuration.
+     - Rows drv_agreement and drv_timeouts (every corner, 2 samples). A block run at tt without
+       mismatch gave one time-out and 3.69 steps, so the exit is still wrong. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): 11 to 18 steps at tt, ss_cold, sf_cold and ff_hot, 6 and 9 time-outs at ff_hot, and both fs_hot runs stopped with a fatal ngspice error. Open, on the pending list.
+   * - V5
+     - Leaving retention took 15 to 16 us to RDY at tt, because the header gate fell from VDD for about
+       5 us before VDDA moved.
+     - Serious
+     - A one-shot of about 0.35 us after RET falls pre-biases the header's gate through the replica,
+       with the regulator on until RDY.
+     - Row retention_exit (ramp bench, RET low to RDY after a hold at code 0, at most 16 us, ss_cold).
+       The ramp bench at ss_cold showed RDY rising with VDDA at 55 % of VDD after the clear and at
+       20 % after the exit, so its figure is not valid and the RDY detector is open. With the extracted array (424 fF on VDDA) the early RDY did not recur: Whole signoff run on a clean clone of commit ce0fa37 (extracted array): RET low to RDY 8.5 to 10.8 us, RDY at 96.7 to 97.6 % of VDD after the clear and after the exit at every corner (rows rdy_level and rdy_level_exit, added after that run, judged on ramp bench runs of the same netlist).
+   * - V6
+     - A macro run used 2.8 GB and 18 to 20 CPU minutes, and eight side by side ran the machine out
+       of memory.
+     - Serious
+     - PWL pins, gear with a 10 ns step limit, only the read nodes saved on a 1 ns grid, energy from an
+       in-circuit integrator; the parallel runs of signoff are bounded by memory in the Makefile.
+     - Not met. The kit's transistors cost about 1 MB each in ngspice and their subcircuit expansion
+       grows with the square of the device count, so every bench with the whole array holds 1.3 to
+       2.9 GB. A macro run takes 14 to 17 CPU minutes (plan 5), about 10 of them in its 96 clocked
+       cycles. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): about 66 minutes for the spec rows and about 25 more for the fault on 8 cores; on the pending list.
+   * - V7
+     - Benches stood in for neighbours: a behavioural entry sink in the ramp bench and 6 pF to VDD
+       for the header in the loop bench.
+     - Minor
+     - The ramp bench has the real control, bias, retention, decoder and array; the loop bench the
+       header with its Miller capacitor and the array; ret_entry the control block as well.
+     - Rows of the ramp, loop and ret_entry benches. Block runs: phase margin at least 68.7 deg and gain
+       margin 15.3 dB, settle 2.57 to 3.42 us with VDDA never below the code. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): phase margin at least 65.6 deg (ff_hot), gain margin 17.0 dB (ss_cold), settle at most 3.43 us, VDDA at least 0.21 mV above the code.
+   * - V8
+     - The retention block's enables included PD, so the bleeder, comparator and entry sink were on
+       through the clear.
+     - Minor
+     - ret_s is RET with PD low.
+     - The macro bench's clear energy: 26 pJ at ss_cold (block run). Whole signoff run on a clean clone of commit ce0fa37 (extracted array): clear energy 24.5 to 27.2 pJ at ss_cold and sf_cold; at tt, ff_hot and fs_hot a steady periphery current that is not yet found adds 132 to 1054 pJ (pending list).
+   * - W1
+     - A header gate resting at threshold in retention would fight the entry sink.
+     - Minor
+     - The gate goes to VDD on entry and stays there. Its edge takes 1.8 to 2.4 us and kicks VDDA up
+       by 100 to 190 mV, so the entry timer holds VDDA at the comparator's tap until it has passed.
+     - Rows retention_settle and retention_undershoot (ret_entry bench with the real header).
+   * - X1
+     - The retention entry timer runs out before the header's turn-off has finished (ff_hot: timer
+       1.79 us, VDDA at the tap 2.08 us, header done 2.17 us; fs at 1.98 V, 0 C, res and cap high:
+       timer 2.60 us, header done 3.57 us), so the settle tracks the timer and keeps about 0.35 us
+       of margin (3.65 us at ss, 1.98 V, 0 C, res and cap high).
+     - Minor
+     - Not fixed yet. The hold should end on the header itself (its gate near VDD) or the timer start
+       when VDDA reaches the tap, and ret_entry should run at those crossings with mismatch.
+     - Scratch runs of the ret_entry deck at those corners, outside the configuration; listed on the
+       pending list.

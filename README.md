@@ -32,28 +32,43 @@ DRV analysis are Python.
 
 ## Results
 
-All figures come from the schematic with estimated wire loads (nothing is drawn or extracted yet) and
-were made by the whole `signoff run signoff/vetsel.toml` on commit d4ad9f8, unless the source says
-otherwise. Rows still open are listed, with their reasons, in `signoff/pending`.
+The figures come from the whole `signoff run signoff/vetsel.toml` on a clean clone of commit ce0fa37,
+with the drawn and extracted array in every bench that holds it, unless the row says otherwise. The
+other blocks are schematics with junction areas. Rows still open are listed, with their reasons, in
+`signoff/pending`.
 
 | row | limit | corner | figure | source and run |
 |---|---|---|---|---|
-| main_tt, main_all | 0 errors | tt, ss_cold, ff_hot, sf_cold, fs_hot, 2 samples each | 0 in all 11 runs | schematic, macro bench |
-| uniformity | 40 to 60 % | tt, 3 samples | 49.2 to 54.3 % (inside the 45 to 55 % stretch too) | schematic (the row asks for the extracted array), macro bench |
-| energy | at most 200 pJ | tt, 2 samples | 241.6 and 246.4 pJ, not met | schematic, macro bench |
-| read_access | at most 5 ns | ss_cold, 3 samples | 3.02 to 3.11 ns | schematic (the row asks for the extracted array), read bench |
-| read_snm | at least 120 mV | every corner, 10 samples | least 261.1 mV (sf_cold), 50 values up to 365.6 mV | schematic, snm bench, VDDA at 95 % of VDD |
-| retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | high 11.6 mV at fs_hot, not met (the other corners meet it); low -7.2 mV at ff_hot | schematic, retention bench |
-| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | worst 80.0 deg (ff_hot) and 18.3 dB (fs_hot) | schematic, loop bench |
-| pd_leakage | at most 100 nA | ff_hot | 0.62 nA | schematic, leakage bench |
-| drv_agreement | 1 step | every corner | not measured | drv bench outside CI, see the pending list |
+| main_tt, main_all | 0 errors | every corner, 2 samples (tt 3) | 0 in all 11 runs | extracted array, macro bench |
+| uniformity | 40 to 60 % | tt, 3 samples | 51.6 to 56.3 % (the 45 to 55 % stretch is missed by one sample) | extracted array, macro bench |
+| energy | at most 200 pJ | tt, 3 samples | 1624 to 1757 pJ, not met (a steady periphery current at tt; 122 to 139 pJ at ss_cold and sf_cold) | extracted array, macro bench |
+| read_access | at most 5 ns | ss_cold, 3 samples | 3.11 to 3.16 ns | extracted array, read bench |
+| read_snm | at least 120 mV | every corner, 10 samples | least 246.7 mV (sf_cold) | extracted bitcell, snm bench (the critical row's 16 cells), VDDA at 95 % of VDD |
+| retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | +5.07 mV (fs_hot), -3.29 mV (ff_hot) | schematic, retention bench |
+| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | 65.6 deg (ff_hot), 17.0 dB (ss_cold) | extracted array as load, loop bench |
+| pd_leakage | at most 100 nA | ff_hot | 0.70 nA | extracted array, leakage bench |
+| drv_agreement | 1 step | every corner, 2 samples | 11 to 18 steps, fs_hot runs failed; not met | extracted bitcells, drv bench |
 | model_agreement, fhd_128, fhd_192 | | | not built | |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_slack_slow, ctrl_slack_fast | | | not built | |
 
-The project's own rows add the ramp (PD falling to 95 % of VDD at most 16 us, VDDA never below
--50 mV or above VDD + 50 mV), the retention entry (settled within 8 mV in 4 us, undershoot at most
-8 mV) and the periphery (writes at sf_cold, wordline rise under 0.6 ns at ss_cold): ramp 8.28 to 11.02 us, VDDA at least -14.2 mV and never above VDD, retention entry settled in 2.95 to 3.27 us with at most 5.1 mV of undershoot, writes at sf_cold and tt in every sample, wordline rise 0.22 ns, all met.
+The project's own rows, from the same run:
 
+| row | limit | figure |
+|---|---|---|
+| ramp_time | at most 16 us | 8.63 to 11.50 us |
+| ramp_vdda_min | at least -50 mV | -75.3 mV at ff_hot in that run; with the strong clamp widened afterwards, -28.6 mV at tt and -40.6 mV at ff_hot (ramp bench, outside that run) |
+| ramp_turnoff_max | at most 50 mV above VDD | 1.3 mV |
+| ramp_shape | at most 100 mV in 200 ns | 47.1 to 69.6 mV |
+| retention_exit | at most 16 us at ss_cold | 10.84 us |
+| rdy_level, rdy_level_exit | at least 90 % | 96.7 to 97.6 % (ramp bench runs after that run) |
+| retention_settle, retention_undershoot | 4 us, -8 mV | 2.64 to 3.43 us, at least +0.21 mV |
+| write_sf_cold, wordline_rise | writes, 0.6 ns | writes in every sample, 0.23 ns |
+| sense_split, sense_offset | at least 100 mV, sigma at most 15 mV | 1207 mV, 14.7 mV (30 samples at ss_cold) |
+| drv_timeouts | 0 | 6 and 9 at ff_hot, not met |
+
+The array (`signoff run signoff/array.toml`) passes DRC in KLayout and Magic, LVS and extraction, and
+its row array_read_snm gives 375.9 mV at worst (ss_cold, extracted, no mismatch). The bitcell is
+4.5 by 4.0 um and the array 4808 um2.
 
 ## Tools and commands
 
@@ -67,14 +82,16 @@ On a fresh machine:
     make          # one power-up and read-out at tt: the 256 bits and the macro's figures
     make test     # the Python tests and signoff run on every configuration in signoff/
 
-`make test` is what `.ci/run` calls. `make snm-fs` runs the 30-sample read SNM check at fs_hot, and
-`make drv` the DRV bench, which is not yet fast enough for CI.
+`make test` is what `.ci/run` calls. `make snm-fs` runs the 30-sample read SNM check at fs_hot, `make drv`
+the DRV bench at one corner, and `make crossings` each block's shortest bench at the crossings of the
+specification's ranges (doc/crossings.rst).
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file, with the reason for each size beside the device |
+| layout/ | the Magic Tcl script that draws the bitcell array (`make gds` writes build/gds) |
 | benches/ | ngspice decks and the scripts that post-process them |
 | vetsel/ | Python: measurements and the production DRV analysis |
 | signoff/ | the locked limits, the configuration and the pending list |
