@@ -237,7 +237,7 @@ With the real row decoder in the ramp bench, the 16 wordlines of the clear fell 
 0.3 ns and coupled VDDA to -95 mV at tt. The strong VDDA clamp was widened from 2/0.15 to 10/0.15,
 which gave -40.6 mV at tt and -22.7 mV at ss_cold on the schematic array. With the drawn array's
 coupling the whole signoff run on commit ce0fa37 gave -56.7 mV at tt and -75.3 mV at ff_hot, so the
-clamp became 24/0.15, and the ramp bench then gave -28.6 mV at tt and -40.6 mV at ff_hot.
+clamp became 24/0.15, and the ramp bench then gave -18.8 to -40.6 mV at every corner (worst ff_hot).
 
 Exit pre-bias window too long
 -----------------------------

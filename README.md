@@ -56,7 +56,7 @@ The project's own rows, from the same run:
 | row | limit | figure |
 |---|---|---|
 | ramp_time | at most 16 us | 8.63 to 11.50 us |
-| ramp_vdda_min | at least -50 mV | -75.3 mV at ff_hot in that run; with the strong clamp widened afterwards, -28.6 mV at tt and -40.6 mV at ff_hot (ramp bench, outside that run) |
+| ramp_vdda_min | at least -50 mV | -75.3 mV at ff_hot in that run; with the strong clamp widened afterwards, -18.8 to -40.6 mV at every corner (ramp bench runs on commit 56f59c8) |
 | ramp_turnoff_max | at most 50 mV above VDD | 1.3 mV |
 | ramp_shape | at most 100 mV in 200 ns | 47.1 to 69.6 mV |
 | retention_exit | at most 16 us at ss_cold | 10.84 us |
