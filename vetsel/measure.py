@@ -97,14 +97,20 @@ def energy(time, volts, amps):
     return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(time)))
 
 
-def value_at(time, wave, instant):
-    """The wave at an instant inside the record, interpolated."""
+def _record(time, wave):
+    """time and wave as float arrays, checked as one record in time order."""
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.shape != wave.shape or time.size < 2:
         raise MeasureError("time and wave must be equal arrays of two points or more")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time runs backwards")
+    return time, wave
+
+
+def value_at(time, wave, instant):
+    """The wave at an instant inside the record, interpolated."""
+    time, wave = _record(time, wave)
     if not time[0] <= instant <= time[-1]:
         raise MeasureError(f"{instant} lies outside the record")
     return float(np.interp(instant, time, wave))
@@ -112,12 +118,7 @@ def value_at(time, wave, instant):
 
 def steepest_rise(time, wave, start, end, window):
     """Largest rise of the wave over any interval of the given length between start and end."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.shape != wave.shape or time.size < 2:
-        raise MeasureError("time and wave must be equal arrays of two points or more")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
+    time, wave = _record(time, wave)
     if window <= 0 or end - start < window or start < time[0] or end > time[-1]:
         raise MeasureError("the window does not fit between start and end inside the record")
     # every recorded point is a candidate for either end of the interval
