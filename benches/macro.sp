@@ -90,14 +90,14 @@ alter @vclr[pwl] = wave
 * breakpoints, so the sequencer's stop for DIN lands on them rather than a step later.
 let cycles = 96
 let points = 2 * cycles + 3
-let w_addr0 = vector(2 * points)
-let w_addr1 = vector(2 * points)
-let w_addr2 = vector(2 * points)
-let w_addr3 = vector(2 * points)
-let w_re = vector(2 * points)
-let w_we = vector(2 * points)
-let w_csel0 = vector(2 * points)
-let w_csel1 = vector(2 * points)
+let w_addr0 = 0 * vector(2 * points)
+let w_addr1 = 0 * vector(2 * points)
+let w_addr2 = 0 * vector(2 * points)
+let w_addr3 = 0 * vector(2 * points)
+let w_re = 0 * vector(2 * points)
+let w_we = 0 * vector(2 * points)
+let w_csel0 = 0 * vector(2 * points)
+let w_csel1 = 0 * vector(2 * points)
 let k = 0
 while k < cycles
   let change = t_clock + 20n * k - 8n

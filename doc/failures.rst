@@ -47,15 +47,19 @@ The macro bench stored the first read in a vector named dout1, so v(dout1) read 
 the node, and every bit was counted wrong. In ngspice's control language ``>`` inside ``let`` is
 also taken as a redirection. The bench now uses names that match no node, and ``gt``.
 
-Energy over the limit in the ramp (open)
----------------------------------------
+Energy over the limit from bench pins at 1 V
+--------------------------------------------
 
-The macro bench at tt with two samples gave 239 to 245 pJ against the 200 pJ limit, 121 to 127 pJ of
-it in the ramp. VDD carried a steady 5 uA from PD falling until RDY. The replica bitline's precharge
-followed PRE_N, which stays off while the bitlines are clamped, so the replica could float down to
-mid-rail, and it is now precharged outside every access. That was not the cause: the whole signoff
-run after the change gave 241.6 and 246.4 pJ at tt, again with 121 to 127 pJ in the ramp. The 5 uA
-has another source, not found yet, and the energy row stays on the pending list.
+The macro bench gave 1624 to 1757 pJ at tt against the 200 pJ limit (whole run of commit ce0fa37),
+with a steady 70 uA from VDD from the first clear on, and none at ss_cold or sf_cold. Two changes to
+the circuit did not move it: the replica bitline's precharge outside every access, and keeping the
+regulator off through the key ramp (which took about 100 pJ off). Ammeters on every block's supply
+in a scratch copy of the top put all of it in the control block's eight address, read, write and
+column-select input latches, 8.8 uA each. The bench's access-pin waves were built on ngspice's
+``vector(n)``, which holds 0 to n-1 rather than zeros, so each pin rested at 1 V until its first
+cycle and every transparent latch's inverter conducted from both rails. The waves now start from
+zeros, and the macro bench at tt gave 140.0 and 140.5 pJ (two samples, extracted array, scratch run
+of this change).
 
 Parameter measures reported as missing
 --------------------------------------
@@ -277,3 +281,14 @@ The extracted array's 4900 coupling capacitors made the SNM sweep three times sl
 default solver, and with KLU the sweep stalled in gmin stepping at ss_cold with forcing resistors of
 1 mohm and 1e15 ohm. The array's SNM bench uses KLU with forcing resistors of 1 ohm and 1e12 ohm,
 which moved the ss_cold figure by 0.005 mV.
+
+Planted write fault voided the periph bench
+-------------------------------------------
+
+With the planted weak write driver, the periph bench's write and sense timing measures found no edge,
+and their failure voided the run instead of giving write_ok = 0, so the fault was aimed at main_tt on
+the macro bench, about 25 CPU minutes a run. Those timing measures are now listed as allowed to
+fail, since a cell that does not write has no edge to time, and the fault is aimed at write_sf_cold.
+A scratch run of the patched copy at sf_cold gave write_ok = 0 for both samples, and the unpatched
+bench gave 1.
+
