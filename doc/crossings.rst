@@ -44,12 +44,72 @@ schematic bitcell and column, before the array's layout key was set):
      - 392.7
      - 375.9
 
-Scratch runs of the ret_entry deck made for the review of the retention entry (design review X1)
-gave a settle of 3.30 us at ss, 1.98 V, 0 C and 3.65 us with resistors and capacitors high, both
-inside the 4 us row.
+The ramp, retention, loop, ret_entry, periph, read and leakage benches then ran at all four corners
+without mismatch (``signoff sim benches/crossings.toml``, commit 660c1df, extracted array where the
+bench holds it, 62 CPU minutes in all). Every row that these benches hold was met at every crossing:
 
-The ramp, retention, loop, ret_entry, periph, read, leakage and drv benches have not run at these
-corners yet. They are on the pending list.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+     - ff_hot_rc_high
+     - ss_cold_rc_low
+   * - ramp time (us)
+     - 12.21
+     - 9.10
+     - 12.24
+     - 9.03
+   * - least VDDA after PD falls (mV)
+     - -29.0
+     - -27.8
+     - -41.2
+     - -18.5
+   * - VDDA at RDY, key ramp and retention exit (% of VDD)
+     - 98.2, 98.2
+     - 96.3, 96.3
+     - 97.0, 96.9
+     - 97.8, 97.7
+   * - RET falling to RDY (us)
+     - 11.31
+     - 8.63
+     - 11.42
+     - 8.65
+   * - retention settle (us), least undershoot (mV)
+     - 3.39, +0.16
+     - 3.07, +0.32
+     - 3.83, +0.28
+     - 2.77, +0.17
+   * - retention error, highest and lowest (mV)
+     - +0.54, +0.10
+     - +0.78, +0.23
+     - +0.67, +0.21
+     - +0.65, +0.09
+   * - loop phase margin (deg), gain margin (dB)
+     - 74.4, 19.6
+     - 73.1, 18.8
+     - 79.7, 16.4
+     - 65.7, 23.1
+   * - power-down current (nA)
+     - 0.46
+     - 0.61
+     - 0.70
+     - 0.38
+   * - read access (ns), bitline split at SAE (mV)
+     - 1.96, 1529
+     - 2.00, 1223
+     - 1.44, 1438
+     - 3.01, 1278
+   * - wordline rise (ns), column writes both values
+     - 0.17, yes
+     - 0.18, yes
+     - 0.15, yes
+     - 0.23, yes
+
+The retention settle at ff_hot_rc_high, 3.83 us against the 4 us row, is the least margin found here.
+It is the entry timer's case of design review X1, which stays open. The drv bench has not run at
+these corners yet, and it stays on the pending list.
 
 The read SNM check of R9 (``make snm-fs``, 30 samples at fs_hot, schematic bitcell) gave a least lobe
 of 326.4 mV, with the least lobe's sigma 9.7 mV over the samples and each sample's mean lobe from
