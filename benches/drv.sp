@@ -12,7 +12,8 @@ xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 add
 * Bench elements for the DC phase only. Each resistor is 1e15 ohm, open, outside it and 1 mohm
 * in it. The step source walks the array supply through the levels, and at each level the forced
 * node of every cell of row 15 from 0 to the level, up and down in turn, so one sweep covers
-* every level without a fresh operating point between them.
+* every level without a fresh operating point between them. The 34 levels run from 84 mV to
+* 612 mV, one step past code 31, because at fs_hot some lobes stay closed up to 436 mV.
 vstep step 0 dc 0
 bvdda level 0 v = 0.084 + 0.016 * floor((v(step) + 0.5) / 21)
 bfrac frac 0 v = (v(step) - 21 * floor((v(step) + 0.5) / 21)) / 20
@@ -89,6 +90,25 @@ rqb14 xm.xarr.xr15c14.qb sw 1e15
 rq15 xm.xarr.xr15c15.q sw 1e15
 rqb15 xm.xarr.xr15c15.qb sw 1e15
 
+* SOLVER PACE
+* Bench elements that only read RET, RDY and VDDA. A big step while VDDA ramps or an event of
+* the exit lets Newton settle cells on their metastable points, which are solutions too, and
+* they then load VDDA for good, so the pace source swings 1 pF with a 200 ns period and the
+* truncation error holds the step near 20 ns: about 2 us after each RET edge, about 0.5 us after
+* each RDY edge, and on a ramp with RDY low while VDDA is under 35 % (the cells decide) or over
+* 80 % of VDD (RDY's threshold). Elsewhere it is zero, and the hold takes 1 us steps.
+bret_copy ret_copy 0 v = v(ret)
+rret_late ret_copy ret_late 1meg
+cret_late ret_late 0 1p
+brdy_copy rdy_copy 0 v = v(rdy)
+rrdy_late rdy_copy rdy_late 200k
+crdy_late rdy_late 0 1p
+bpace pace 0 v = ((abs(v(ret) - v(ret_late)) > {0.1 * vdd}) || (abs(v(rdy) - v(rdy_late)) > {0.1 * vdd})
++ || (v(ret) < {0.5 * vdd} && v(rdy) < {0.5 * vdd} && (v(xm.vdda) < {0.35 * vdd} || v(xm.vdda) > {0.8 * vdd})))
++ ? sin(6.2832 * time / 200n) : 0
+rpace pace pace_load 1
+cpace pace_load 0 1p
+
 .control
 set num_threads=1
 option klu
@@ -127,7 +147,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter rq$c 1e-3
 end
 save v(level) v(sw) v(xm.xarr.xr15c0.qb) v(xm.xarr.xr15c1.qb) v(xm.xarr.xr15c2.qb) v(xm.xarr.xr15c3.qb) v(xm.xarr.xr15c4.qb) v(xm.xarr.xr15c5.qb) v(xm.xarr.xr15c6.qb) v(xm.xarr.xr15c7.qb) v(xm.xarr.xr15c8.qb) v(xm.xarr.xr15c9.qb) v(xm.xarr.xr15c10.qb) v(xm.xarr.xr15c11.qb) v(xm.xarr.xr15c12.qb) v(xm.xarr.xr15c13.qb) v(xm.xarr.xr15c14.qb) v(xm.xarr.xr15c15.qb)
-dc vstep 0 482 1
+dc vstep 0 713 1
 wrdata bf_q.txt v(level) v(sw) v(xm.xarr.xr15c0.qb) v(xm.xarr.xr15c1.qb) v(xm.xarr.xr15c2.qb) v(xm.xarr.xr15c3.qb) v(xm.xarr.xr15c4.qb) v(xm.xarr.xr15c5.qb) v(xm.xarr.xr15c6.qb) v(xm.xarr.xr15c7.qb) v(xm.xarr.xr15c8.qb) v(xm.xarr.xr15c9.qb) v(xm.xarr.xr15c10.qb) v(xm.xarr.xr15c11.qb) v(xm.xarr.xr15c12.qb) v(xm.xarr.xr15c13.qb) v(xm.xarr.xr15c14.qb) v(xm.xarr.xr15c15.qb)
 delete all
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -135,7 +155,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter rqb$c 1e-3
 end
 save v(level) v(sw) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
-dc vstep 0 482 1
+dc vstep 0 713 1
 wrdata bf_qb.txt v(level) v(sw) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
 delete all
 alter rlevel 1e15

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from vetsel.drv import butterfly_drv, schedule, stepped_codes  # noqa: E402
+from vetsel.drv import MAX_STEP, PD_FALL, TIMEOUT, butterfly_drv, schedule, stepped_codes  # noqa: E402
 from vetsel.measure import MeasureError, read_table  # noqa: E402
 
 forced_q = read_table("bf_q.txt")
@@ -33,7 +33,7 @@ with open("drv_butterfly.txt", "w") as table:
 
 # TRANSIENT
 # The pins are piecewise-linear sources set before the run, so every edge is a breakpoint of the
-# solver. The sequencer only samples: RDY and row 15 after each code's wait.
+# solver. The sequencer waits for RDY after each exit and samples row 15 at a fixed time after it.
 codes = {1: stepped_codes([drv[0] for drv in drvs]), 0: stepped_codes([drv[1] for drv in drvs])}
 if len(sys.argv) != 2:
     raise MeasureError("drv_codes: give VDD as the one argument")
@@ -45,16 +45,27 @@ lines = ["*ng_script", f'echo "stepped codes pattern 1: {" ".join(map(str, codes
 for name, wave in waves.items():
     corners = " ".join(f"{time:.12g} {level:.6g}" for time, level in wave.corners)
     lines.append(f"alter @{name}[pwl] = [ {corners} ]")
+
+
+def wait(label, start, deadline):
+    """Resume until RDY rises or the deadline passes, and log which one ended the wait."""
+    return ["delete all", f"stop when v(rdy) > {vdd / 2:.6g}", f"stop when time > {deadline:.12g}", "resume",
+            "let last = length(time) - 1", "if v(rdy)[last] > half",
+            f"  let delay = time[last] - {start:.12g}", "  let at = v(xm.vdda)[last]",
+            f'  echo "rdy {label} after $&delay vdda $&at vdd {vdd:.6g}"', "else",
+            f'  echo "rdy {label} time-out vdd {vdd:.6g}"', "  let timeouts = timeouts + 1", "end"]
+
+
 t_stop = samples[-1][4] + 100e-9
-lines += ["let timeouts = 0", "stop when time > 100n", f"tran 10n {t_stop:.12g} 0 200n", "alter rvddp 1e15",
-          "delete all", f"stop when time > {first_check:.12g}", "resume",
-          "let last = length(time) - 1",
-          "if v(rdy)[last] < half", '  echo "first ramp: no RDY by the sample, a time-out"',
-          "  let timeouts = timeouts + 1", "end"]
+lines += ["let timeouts = 0", "stop when time > 100n", f"tran 10n {t_stop:.12g} 0 {MAX_STEP:.12g}", "alter rvddp 1e15"]
+lines += wait("first ramp", PD_FALL, first_check - 100e-9)
 for pattern, code, hold, restore, sample in samples:
+    label = f"pattern {pattern} code {code}"
+    lines += ["delete all", f"stop when time > {restore - 100e-9:.12g}", "resume", "let last = length(time) - 1",
+              "if v(rdy)[last] > half", f'  echo "{label}: RDY high in the hold"', "end"]
+    lines += wait(label, restore, restore + TIMEOUT)
     lines += ["delete all", f"stop when time > {sample:.12g}", "resume", "let last = length(time) - 1",
-              "if v(rdy)[last] < half", f'  echo "pattern {pattern} code {code}: no RDY by the sample, a time-out"',
-              "  let timeouts = timeouts + 1", "end", "let held = 0"]
+              "let at = v(xm.vdda)[last]", f'echo "read {label} vdda $&at vdd {vdd:.6g}"', "let held = 0"]
     for column in columns:
         kept = "gt" if pattern else "lt"
         lines.append(f"let held = held + {2 ** column} * (v(xm.xarr.xr15c{column}.q)[last] {kept} v(xm.vdda)[last] / 2)")

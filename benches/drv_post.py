@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from vetsel.drv import bracketed, error_steps, transient_drv  # noqa: E402
+from vetsel.drv import bracketed, error_steps, rdy_waits, transient_drv  # noqa: E402
 from vetsel.measure import MeasureError, crossings, read_table  # noqa: E402
 from vetsel.production import STEP_MV, tester_code  # noqa: E402
 
@@ -13,6 +13,15 @@ log = (run / "run.log").read_text()
 results = re.findall(r"^drv pattern (\d) code (\d+) held (\S+) hold (\S+) restore (\S+)\s*$", log, re.MULTILINE)
 if not results:
     raise MeasureError("run.log has no retention results")
+
+# WAITS FOR RDY
+waits = rdy_waits(log)
+exits = [delay for _, delay, _ in waits[1:] if delay is not None]
+if exits:
+    print(f"rdy_exit_max_us = {1e6 * max(exits):.3f}")
+levels = [vdda for _, delay, vdda in waits if delay is not None]
+if levels:
+    print(f"rdy_vdda_min_v = {min(levels):.4f}")
 
 butterfly = read_table(run / "drv_butterfly.txt")
 drv_bf = {1: butterfly["drv1_mv"], 0: butterfly["drv0_mv"]}

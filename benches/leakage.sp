@@ -11,8 +11,11 @@ xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 add
 
 .control
 set num_threads=1
+option klu
+option method=gear
 save vdd#branch vvref#branch xm.vdda xm.vddp
-tran 10n 10u
+* The macro rests in power-down throughout, so the step may grow to 200 ns.
+tran 10n 10u 0 200n
 meas tran i_vdd avg i(vdd) from=8u to=10u
 meas tran i_vref avg i(vvref) from=8u to=10u
 let i_pd_na = -1e9 * (i_vdd + i_vref)

@@ -22,69 +22,84 @@ let clock_spec = @vclk[pulse]
 let t_clock = clock_spec[2]
 
 * POWER-UP
-let now = 200n
-stop when time > $&now
-tran 10p 16u 0 5n
-alter vclr dc = $&vddv
-let now = 1.4u
-delete all
-stop when time > $&now
-resume
-alter vpd dc = 0
-let now = 1.5u
-delete all
-stop when time > $&now
-resume
-alter vclr dc = 0
+* CLR rises at 0.2 us, PD falls at 1.4 us and CLR at 1.5 us.
+let wave = vector(10) * 0
+let wave[2] = 200n
+let wave[4] = 200n + 100p
+let wave[5] = vddv
+let wave[6] = 1.5u
+let wave[7] = vddv
+let wave[8] = 1.5u + 100p
+alter @vclr[pwl] = wave
+let wave = vector(6) * 0
+let wave[1] = vddv
+let wave[2] = 1.4u
+let wave[3] = vddv
+let wave[4] = 1.4u + 100p
+alter @vpd[pwl] = wave
 
 * CYCLES
 * Rows 15 and 14 get complementary patterns (1 in even columns of row 15), then are read 15, 14, 15,
 * so the second and third reads move every output both ways. Inputs change 8 ns before each
-* rising edge, in the clock-low phase.
+* rising edge, in the clock-low phase, as PWL corners, so every edge is a breakpoint.
+let cycles = 11
+foreach pin re we csel0 csel1 din0 din1 din2 din3 addr0 addr1 addr2 addr3
+  let level_{$pin} = vector(cycles) * 0
+end
 let cycle = 0
-while cycle < 11
-  let now = t_clock + 20n * cycle - 8n
-  delete all
-  stop when time > $&now
-  resume
-  let last = length(time) - 1
-  if cycle = 0
-    let rdy_first = v(rdy)[last] gt vddv / 2
-  end
+while cycle < cycles
   if cycle lt 8
     let r = 15 - floor(cycle / 4)
     let g = cycle - 4 * floor(cycle / 4)
-    alter vre dc = 0
-    alter vwe dc = $&vddv
-    let lv = (g - 2 * floor(g / 2)) * vddv
-    alter vcsel0 dc = $&lv
-    let lv = floor(g / 2) * vddv
-    alter vcsel1 dc = $&lv
+    let level_we[cycle] = vddv
+    let level_csel0[cycle] = (g - 2 * floor(g / 2)) * vddv
+    let level_csel1[cycle] = floor(g / 2) * vddv
     let even = (r - 14) * vddv
-    let odd = vddv - even
-    alter vdin0 dc = $&even
-    alter vdin1 dc = $&odd
-    alter vdin2 dc = $&even
-    alter vdin3 dc = $&odd
+    let level_din0[cycle] = even
+    let level_din1[cycle] = vddv - even
+    let level_din2[cycle] = even
+    let level_din3[cycle] = vddv - even
   else
     let r = 15 - (cycle eq 9)
-    alter vre dc = $&vddv
-    alter vwe dc = 0
+    let level_re[cycle] = vddv
+    let level_csel0[cycle] = level_csel0[cycle - 1]
+    let level_csel1[cycle] = level_csel1[cycle - 1]
+    let level_din0[cycle] = level_din0[cycle - 1]
+    let level_din1[cycle] = level_din1[cycle - 1]
+    let level_din2[cycle] = level_din2[cycle - 1]
+    let level_din3[cycle] = level_din3[cycle - 1]
   end
-  let rest = r
-  let bit = 0
-  while bit < 4
-    set bs = "$&bit"
-    let lv = (rest - 2 * floor(rest / 2)) * vddv
-    alter vaddr{$bs} dc = $&lv
-    let rest = floor(rest / 2)
-    let bit = bit + 1
-  end
+  let level_addr0[cycle] = (r - 2 * floor(r / 2)) * vddv
+  let level_addr1[cycle] = (floor(r / 2) - 2 * floor(r / 4)) * vddv
+  let level_addr2[cycle] = (floor(r / 4) - 2 * floor(r / 8)) * vddv
+  let level_addr3[cycle] = floor(r / 8) * vddv
   let cycle = cycle + 1
 end
-let now = t_clock + 20n * cycle
-delete all
+foreach pin re we csel0 csel1 din0 din1 din2 din3 addr0 addr1 addr2 addr3
+  let wave = vector(4 * cycles + 2) * 0
+  let cycle = 0
+  while cycle < cycles
+    let change = t_clock + 20n * cycle - 8n
+    let wave[4 * cycle + 2] = change
+    let wave[4 * cycle + 4] = change + 100p
+    let wave[4 * cycle + 5] = level_{$pin}[cycle]
+    if cycle gt 0
+      let wave[4 * cycle + 3] = level_{$pin}[cycle - 1]
+    end
+    let cycle = cycle + 1
+  end
+  alter @v{$pin}[pwl] = wave
+end
+
+* RUN
+* The run stops as the first cycle's inputs change, to check RDY there.
+let now = t_clock - 8n
+let t_stop = t_clock + 20n * cycles
 stop when time > $&now
+tran 10p $&t_stop 0 50n
+let last = length(time) - 1
+let rdy_first = v(rdy)[last] gt vddv / 2
+delete all
 resume
 let t_second = t_clock + 20n * 9 - 1n
 let t_third = t_clock + 20n * 10 - 1n

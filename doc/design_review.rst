@@ -187,9 +187,20 @@ benches' waveforms, and the rows X1 on from a review of the later changes to the
      - The retention entry timer runs out before the header's turn-off has finished (ff_hot: timer
        1.79 us, VDDA at the tap 2.08 us, header done 2.17 us; fs at 1.98 V, 0 C, res and cap high:
        timer 2.60 us, header done 3.57 us), so the settle tracks the timer and keeps about 0.35 us
-       of margin (3.65 us at ss, 1.98 V, 0 C, res and cap high).
+       of margin (3.65 us at ss, 1.98 V, 0 C, res and cap high; 3.83 us at ff, 1.98 V, 70 C, res and cap
+       high in make crossings).
      - Minor
      - Not fixed yet. The hold should end on the header itself (its gate near VDD) or the timer start
        when VDDA reaches the tap, and ret_entry should run at those crossings with mismatch.
      - Scratch runs of the ret_entry deck at those corners, outside the configuration; listed on the
        pending list.
+   * - Y1
+     - In the drv bench with the solver held near 20 ns steps, RDY rose 0.45 to 0.49 us after RET
+       fell with VDDA at 0.43 to 0.55 V in 2 of 57 retention exits at tt, and at 87 % of VDD in one
+       exit at ff_hot. An early RDY releases the bitline clamps and starts precharge onto cells held
+       at a few hundred millivolts.
+     - Serious if it is the circuit
+     - Not fixed yet. Whether the ready detector fires on the exit's fast VDDA rise or the solver
+       steps across it is not settled; the next run is one such exit with the detector's nodes saved
+       at a fine step. The drv bench's post rejects any RDY with VDDA under 90 % of VDD.
+     - drv bench (scratch runs at tt and ff_hot); listed on the pending list.

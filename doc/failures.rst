@@ -292,3 +292,24 @@ fail, since a cell that does not write has no edge to time, and the fault is aim
 A scratch run of the patched copy at sf_cold gave write_ok = 0 for both samples, and the unpatched
 bench gave 1.
 
+
+DRV bench read on a solver step
+-------------------------------
+
+With a 200 ns step limit, the drv bench's steps across the retention exit and across RDY's edge fired
+RDY with VDDA at 0.4 to 0.6 V, and Newton left cells on their metastable points (q and qb near
+0.65 V), where they loaded VDDA to about 1.4 V with the header fully on. The reads then showed data
+lost 11 to 18 steps above the butterfly DRV. With 1 us steps through the key ramp, the same parking
+held VDDA at 91 % of VDD, so RDY never came. A pace source in the bench, a sine on 1 pF that only
+reads RET, RDY and VDDA, now holds the step near 20 ns around every RET and RDY edge and on the
+ramps. Each wait ends on RDY or on a logged time-out, and the post rejects an RDY or a read with
+VDDA low. At tt the cells then held their data 8 to 10 steps below the butterfly DRV (scratch runs,
+two samples), which is still open.
+
+Butterfly sweep short of the fs_hot DRVs
+----------------------------------------
+
+At fs_hot some butterfly lobes stay closed up to about 470 mV, above the sweep's top level of
+436 mV, so no stepped code bracketed them. The code script stopped, wrote no command file, and
+ngspice ended with a fatal error in both fs_hot runs. The sweep now runs to 612 mV, one step past
+code 31.

@@ -141,3 +141,44 @@ def test_schedule_rejects_missing_codes_and_backward_steps():
     wave.step(1e-6, 1.0)
     with pytest.raises(MeasureError):
         wave.step(0.5e-6, 0.0)
+
+
+# WAITS FOR RDY
+
+def wait_log(first="after 9.1e-06 vdda 1.76", exits=(("1", "5", "after 8.2e-06 vdda 1.77", "1.8"),)):
+    lines = [f"rdy first ramp {first} vdd 1.8"]
+    for pattern, code, ending, read in exits:
+        lines += [f"rdy pattern {pattern} code {code} {ending} vdd 1.8",
+                  f"read pattern {pattern} code {code} vdda {read} vdd 1.8"]
+    return "\n".join(lines) + "\n"
+
+
+def test_rdy_waits_read_delays_and_levels():
+    log = wait_log(exits=(("1", "5", "after 8.2e-06 vdda 1.77", "1.8"), ("0", "4", "time-out", "1.79")))
+    assert drv.rdy_waits(log) == [("first ramp", pytest.approx(9.1e-6), pytest.approx(1.76)),
+                                  ("pattern 1 code 5", pytest.approx(8.2e-6), pytest.approx(1.77)),
+                                  ("pattern 0 code 4", None, None)]
+
+
+def test_rdy_waits_reject_rdy_far_below_vdd():
+    # RDY with VDDA at 0.62 V is the solver's, not the detector's
+    with pytest.raises(MeasureError):
+        drv.rdy_waits(wait_log(exits=(("1", "5", "after 4.4e-07 vdda 0.62", "1.8"),)))
+    with pytest.raises(MeasureError):
+        drv.rdy_waits(wait_log(first="after 4.4e-07 vdda 0.9"))
+
+
+def test_rdy_waits_reject_a_sagging_read():
+    # cells parked between their states load VDDA to 1.5 V
+    with pytest.raises(MeasureError):
+        drv.rdy_waits(wait_log(exits=(("1", "5", "after 8.2e-06 vdda 1.77", "1.5"),)))
+
+
+def test_rdy_waits_reject_missing_or_stuck_waits():
+    with pytest.raises(MeasureError):
+        drv.rdy_waits("")
+    log = wait_log()
+    with pytest.raises(MeasureError):
+        drv.rdy_waits(log.replace("rdy pattern 1 code 5 after 8.2e-06 vdda 1.77 vdd 1.8\n", ""))
+    with pytest.raises(MeasureError):
+        drv.rdy_waits(log + "pattern 1 code 5: RDY high in the hold\n")

@@ -1,5 +1,6 @@
 """DRV of the critical row: butterfly DRVs, the stepped codes around them, the transient DRVs."""
 import math
+import re
 
 import numpy as np
 
@@ -136,6 +137,11 @@ EDGE = 100e-12
 CYCLE = 20e-9
 HOLD = 24e-6  # 4 us settle and the 20 us hold
 RDY_WAIT = 17e-6  # RET low to the sample; RDY must have come by then at every corner
+TIMEOUT = RDY_WAIT - 100e-9  # RET low to the end of the wait for RDY
+PD_FALL = 2.3e-6
+# The hold may take 1 us steps. The deck's pace source holds the step near 20 ns around every
+# RET and RDY edge and on the ramps, so this limit only applies where nothing moves.
+MAX_STEP = 1e-6
 PINS = ("vpd", "vclr", "vret", "vwe", "vclk", "vcsel0", "vcsel1", "vdin0", "vdin1", "vdin2", "vdin3",
         "vcode0", "vcode1", "vcode2", "vcode3", "vcode4")
 
@@ -167,9 +173,9 @@ def schedule(codes, vdd):
     waves = {name: Wave(0.0) for name in PINS}
     waves["vpd"] = Wave(vdd)
     waves["vclr"].step(1.1e-6, vdd)
-    waves["vpd"].step(2.3e-6, 0.0)
-    waves["vclr"].step(2.4e-6, 0.0)
-    first_check = 2.3e-6 + RDY_WAIT
+    waves["vpd"].step(PD_FALL, 0.0)
+    waves["vclr"].step(PD_FALL + 100e-9, 0.0)
+    first_check = PD_FALL + RDY_WAIT
     now = first_check + 200e-9
     samples = []
     for pattern in (1, 0):
@@ -194,3 +200,38 @@ def schedule(codes, vdd):
             samples.append((pattern, code, hold, restore, restore + RDY_WAIT))
             now = restore + RDY_WAIT + 50e-9
     return waves, first_check, samples
+
+
+# WAITS FOR RDY
+
+WAIT = re.compile(r"^rdy (first ramp|pattern (\d) code (\d+)) (after (\S+) vdda (\S+)|time-out) vdd (\S+)\s*$", re.M)
+READ = re.compile(r"^read pattern (\d) code (\d+) vdda (\S+) vdd (\S+)\s*$", re.M)
+
+
+def rdy_waits(log):
+    """The waits for RDY in a drv run's log as (label, delay_s, vdda_v), delay None on a time-out.
+
+    A wait must end with VDDA at 90 % of VDD or more, or RDY did not follow the array supply, and a
+    read must find VDDA at 95 % of VDD or more, or the row is read in a state no tester would see.
+    The exit waits must match the reads one for one.
+    """
+    stuck = re.search(r"^(pattern \d code \d+): RDY high in the hold", log, re.M)
+    if stuck:
+        raise MeasureError(f"{stuck.group(1)}: RDY stayed high in the hold, so its wait proves nothing")
+    waits = []
+    for label, _, _, _, delay, vdda, vdd in WAIT.findall(log):
+        if delay:
+            if float(vdda) < 0.9 * float(vdd):
+                raise MeasureError(f"{label}: RDY with VDDA at {float(vdda):.3f} V")
+            waits.append((label, float(delay), float(vdda)))
+        else:
+            waits.append((label, None, None))
+    if not waits or waits[0][0] != "first ramp":
+        raise MeasureError("no wait for RDY after the first ramp")
+    reads = READ.findall(log)
+    if [f"pattern {p} code {c}" for p, c, _, _ in reads] != [label for label, _, _ in waits[1:]]:
+        raise MeasureError("the exits' waits for RDY and the reads do not match")
+    for pattern, code, vdda, vdd in reads:
+        if float(vdda) < 0.95 * float(vdd):
+            raise MeasureError(f"pattern {pattern} code {code}: VDDA at {float(vdda):.3f} V at the read")
+    return waits
