@@ -200,7 +200,9 @@ benches' waveforms, and the rows X1 on from a review of the later changes to the
        exit at ff_hot. An early RDY releases the bitline clamps and starts precharge onto cells held
        at a few hundred millivolts.
      - Serious if it is the circuit
-     - Not fixed yet. Whether the ready detector fires on the exit's fast VDDA rise or the solver
-       steps across it is not settled; the next run is one such exit with the detector's nodes saved
-       at a fine step. The drv bench's post rejects any RDY with VDDA under 90 % of VDD.
+     - Not fixed yet. A scratch copy of the ramp bench with the exit from code 12 at tt, no mismatch
+       and a 4 ns step limit did not show it: the detector's sense node stayed under 12 mV through
+       the exit's pre-bias and RDY rose 8.83 us after RET at 97.3 % of VDD. Whether the drv bench's
+       case is its 20 ns steps or the mismatch draw is not settled. The drv bench's post rejects any
+       RDY with VDDA under 90 % of VDD.
      - drv bench (scratch runs at tt and ff_hot); listed on the pending list.

@@ -32,22 +32,23 @@ DRV analysis are Python.
 
 ## Results
 
-The figures come from the whole `signoff run signoff/vetsel.toml` on a clean clone of commit ce0fa37,
-with the drawn and extracted array in every bench that holds it, unless the row says otherwise. The
+The figures come from the whole `signoff run signoff/vetsel.toml` in `.ci/run` on a clean clone of
+commit 2d7e4dc, with the drawn and extracted array in every bench that holds it, unless the row says
+otherwise. The
 other blocks are schematics with junction areas. Rows still open are listed, with their reasons, in
 `signoff/pending`.
 
 | row | limit | corner | figure | source and run |
 |---|---|---|---|---|
 | main_tt, main_all | 0 errors | every corner, 2 samples (tt 3) | 0 in all 11 runs | extracted array, macro bench |
-| uniformity | 40 to 60 % | tt, 3 samples | 51.6 to 56.3 % (the 45 to 55 % stretch is missed by one sample) | extracted array, macro bench |
-| energy | at most 200 pJ | tt, 3 samples | 1624 to 1757 pJ, not met (a steady periphery current at tt; 122 to 139 pJ at ss_cold and sf_cold) | extracted array, macro bench |
+| uniformity | 40 to 60 % | tt, 3 samples | 48.8 to 55.9 % (the 45 to 55 % stretch is missed by one sample) | extracted array, macro bench |
+| energy | at most 200 pJ | tt, 3 samples | 140.0 to 140.5 pJ | extracted array, macro bench |
 | read_access | at most 5 ns | ss_cold, 3 samples | 3.11 to 3.16 ns | extracted array, read bench |
 | read_snm | at least 120 mV | every corner, 10 samples | least 246.7 mV (sf_cold) | extracted bitcell, snm bench (the critical row's 16 cells), VDDA at 95 % of VDD |
 | retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | +5.07 mV (fs_hot), -3.29 mV (ff_hot) | schematic, retention bench |
-| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | 65.6 deg (ff_hot), 17.0 dB (ss_cold) | extracted array as load, loop bench |
+| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | 65.5 deg (ff_hot), 17.1 dB (ss_cold) | extracted array as load, loop bench |
 | pd_leakage | at most 100 nA | ff_hot | 0.70 nA | extracted array, leakage bench |
-| drv_agreement | 1 step | every corner, 2 samples | 11 to 18 steps, fs_hot runs failed; not met | extracted bitcells, drv bench |
+| drv_agreement | 1 step | every corner, 2 samples | not met: 6 of 10 runs void on an early RDY (design review Y1), 9.1 to 12.6 steps in the others | extracted bitcells, drv bench |
 | model_agreement, fhd_128, fhd_192 | | | not built | |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_slack_slow, ctrl_slack_fast | | | not built | |
 
@@ -56,15 +57,15 @@ The project's own rows, from the same run:
 | row | limit | figure |
 |---|---|---|
 | ramp_time | at most 16 us | 8.63 to 11.50 us |
-| ramp_vdda_min | at least -50 mV | -75.3 mV at ff_hot in that run; with the strong clamp widened afterwards, -18.8 to -40.6 mV at every corner (ramp bench runs on commit 56f59c8) |
+| ramp_vdda_min | at least -50 mV | -18.8 to -40.6 mV |
 | ramp_turnoff_max | at most 50 mV above VDD | 1.3 mV |
-| ramp_shape | at most 100 mV in 200 ns | 47.1 to 69.6 mV |
-| retention_exit | at most 16 us at ss_cold | 10.84 us |
-| rdy_level, rdy_level_exit | at least 90 % | 96.7 to 97.6 % (ramp bench runs after that run) |
+| ramp_shape | at most 100 mV in 200 ns | 44.6 to 67.7 mV |
+| retention_exit | at most 16 us at ss_cold | 10.95 us |
+| rdy_level, rdy_level_exit | at least 90 % | 96.7 to 97.7 % |
 | retention_settle, retention_undershoot | 4 us, -8 mV | 2.64 to 3.43 us, at least +0.21 mV |
 | write_sf_cold, wordline_rise | writes, 0.6 ns | writes in every sample, 0.23 ns |
 | sense_split, sense_offset | at least 100 mV, sigma at most 15 mV | 1207 mV, 14.7 mV (30 samples at ss_cold) |
-| drv_timeouts | 0 | 6 and 9 at ff_hot, not met |
+| drv_timeouts | 0 | not met: 1 in sf_cold sample 1, 0 in the other nine decks, 6 runs void on the early RDY |
 
 The array (`signoff run signoff/array.toml`) passes DRC in KLayout and Magic, LVS and extraction, and
 its row array_read_snm gives 375.9 mV at worst (ss_cold, extracted, no mismatch). The bitcell is
