@@ -13,7 +13,7 @@ xm vdd 0 vref ibias clk pd clr ret code0 code1 code2 code3 code4 addr0 addr1 add
 * in it. The step source walks the array supply through the levels, and at each level the forced
 * node of every cell of row 15 from 0 to the level, up and down in turn, so one sweep covers
 * every level without a fresh operating point between them. The 34 levels run from 84 mV to
-* 612 mV, one step past code 31, because at fs_hot some lobes stay closed up to 436 mV.
+* 612 mV, one step past code 31, because some fs_hot DRVs lie above 436 mV, the old top level.
 vstep step 0 dc 0
 bvdda level 0 v = 0.084 + 0.016 * floor((v(step) + 0.5) / 21)
 bfrac frac 0 v = (v(step) - 21 * floor((v(step) + 0.5) / 21)) / 20

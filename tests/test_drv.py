@@ -161,7 +161,7 @@ def test_rdy_waits_read_delays_and_levels():
 
 
 def test_rdy_waits_reject_rdy_far_below_vdd():
-    # RDY with VDDA at 0.62 V is the solver's, not the detector's
+    # RDY with VDDA at 0.62 V lies far below the detector's trip near 95 % of VDD
     with pytest.raises(MeasureError):
         drv.rdy_waits(wait_log(exits=(("1", "5", "after 4.4e-07 vdda 0.62", "1.8"),)))
     with pytest.raises(MeasureError):
