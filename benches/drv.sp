@@ -91,12 +91,17 @@ rq15 xm.xarr.xr15c15.q sw 1e15
 rqb15 xm.xarr.xr15c15.qb sw 1e15
 
 * SOLVER PACE
-* Bench elements that only read RET, RDY and VDDA. A big step while VDDA ramps or an event of
+* Bench elements that only read nodes of the macro. A big step while VDDA ramps or an event of
 * the exit lets Newton settle cells on their metastable points, which are solutions too, and
 * they then load VDDA for good, so the pace source swings 1 pF with a 200 ns period and the
 * truncation error holds the step near 20 ns: about 2 us after each RET edge, about 0.5 us after
 * each RDY edge, and on a ramp with RDY low while VDDA is under 35 % (the cells decide) or over
 * 80 % of VDD (RDY's threshold). Elsewhere it is zero, and the hold takes 1 us steps.
+* The first ramp is paced all the way up, while FIRST is high. Its cells start from the clear
+* with both nodes low, and at sf_cold ten of them were still undecided at 35 % of VDD, took
+* 1 us steps there and stayed parked between their states, which held VDDA at 94.6 % of VDD
+* and RDY low past the deadline.
+vfirst first 0 dc 1
 bret_copy ret_copy 0 v = v(ret)
 rret_late ret_copy ret_late 1meg
 cret_late ret_late 0 1p
@@ -104,10 +109,19 @@ brdy_copy rdy_copy 0 v = v(rdy)
 rrdy_late rdy_copy rdy_late 200k
 crdy_late rdy_late 0 1p
 bpace pace 0 v = ((abs(v(ret) - v(ret_late)) > {0.1 * vdd}) || (abs(v(rdy) - v(rdy_late)) > {0.1 * vdd})
-+ || (v(ret) < {0.5 * vdd} && v(rdy) < {0.5 * vdd} && (v(xm.vdda) < {0.35 * vdd} || v(xm.vdda) > {0.8 * vdd})))
++ || (v(ret) < {0.5 * vdd} && v(rdy) < {0.5 * vdd}
++ && (v(first) > 0.5 || v(xm.vdda) < {0.35 * vdd} || v(xm.vdda) > {0.8 * vdd})))
 + ? sin(6.2832 * time / 200n) : 0
 rpace pace pace_load 1
 cpace pace_load 0 1p
+* The exit's pre-bias ends when exit_arm runs down and exit_n rises. Over that edge a step of
+* 6 to 13 ns let Newton settle the ready latch in its other state, with SET low, and RDY rose
+* 0.4 to 0.5 us after RET fell with VDDA near the code. A second pace with a 20 ns period holds
+* the step near 2 ns while exit_n is on its way up, which is about 0.1 us an exit.
+bfine fine 0 v = (v(xm.hdr_on) > {0.5 * vdd} && v(xm.xsup.exit_n) > {0.002 * vdd} && v(xm.xsup.exit_n) < {0.95 * vdd})
++ ? sin(6.2832 * time / 20n) : 0
+rfine fine fine_load 1
+cfine fine_load 0 1p
 
 .control
 set num_threads=1

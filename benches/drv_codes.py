@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from vetsel.drv import MAX_STEP, PD_FALL, TIMEOUT, butterfly_drv, schedule, stepped_codes  # noqa: E402
+from vetsel.drv import MAX_STEP, PD_FALL, TIMEOUT, butterfly_drv, pwl_lines, schedule, stepped_codes  # noqa: E402
 from vetsel.measure import MeasureError, read_table  # noqa: E402
 
 forced_q = read_table("bf_q.txt")
@@ -33,7 +33,9 @@ with open("drv_butterfly.txt", "w") as table:
 
 # TRANSIENT
 # The pins are piecewise-linear sources set before the run, so every edge is a breakpoint of the
-# solver. The sequencer waits for RDY after each exit and samples row 15 at a fixed time after it.
+# solver. The sequencer reads row 15 back after each write, waits for RDY after each exit and
+# samples the row at a fixed time after it. The post judges a cell only at codes where its write
+# took and the read found VDDA up.
 codes = {1: stepped_codes([drv[0] for drv in drvs]), 0: stepped_codes([drv[1] for drv in drvs])}
 if len(sys.argv) != 2:
     raise MeasureError("drv_codes: give VDD as the one argument")
@@ -43,8 +45,7 @@ columns = range(16)
 lines = ["*ng_script", f'echo "stepped codes pattern 1: {" ".join(map(str, codes[1]))}"',
          f'echo "stepped codes pattern 0: {" ".join(map(str, codes[0]))}"']
 for name, wave in waves.items():
-    corners = " ".join(f"{time:.12g} {level:.6g}" for time, level in wave.corners)
-    lines.append(f"alter @{name}[pwl] = [ {corners} ]")
+    lines += pwl_lines(name, wave)
 
 
 def wait(label, start, deadline):
@@ -56,19 +57,26 @@ def wait(label, start, deadline):
             f'  echo "rdy {label} time-out vdd {vdd:.6g}"', "  let timeouts = timeouts + 1", "end"]
 
 
-t_stop = samples[-1][4] + 100e-9
+def row_mask(pattern):
+    """Lines that sum into mask the columns of row 15 holding the pattern at the last time point."""
+    kept = "gt" if pattern else "lt"
+    return ["let mask = 0"] + [f"let mask = mask + {2 ** column} * (v(xm.xarr.xr15c{column}.q)[last] {kept} v(xm.vdda)[last] / 2)"
+                               for column in columns]
+
+
+t_stop = samples[-1][5] + 100e-9
 lines += ["let timeouts = 0", "stop when time > 100n", f"tran 10n {t_stop:.12g} 0 {MAX_STEP:.12g}", "alter rvddp 1e15"]
 lines += wait("first ramp", PD_FALL, first_check - 100e-9)
-for pattern, code, hold, restore, sample in samples:
+lines += ["alter vfirst dc = 0"]
+for pattern, code, written, hold, restore, sample in samples:
     label = f"pattern {pattern} code {code}"
+    lines += ["delete all", f"stop when time > {written:.12g}", "resume", "let last = length(time) - 1"]
+    lines += row_mask(pattern) + [f'echo "wrote {label} mask $&mask"']
     lines += ["delete all", f"stop when time > {restore - 100e-9:.12g}", "resume", "let last = length(time) - 1",
               "if v(rdy)[last] > half", f'  echo "{label}: RDY high in the hold"', "end"]
     lines += wait(label, restore, restore + TIMEOUT)
     lines += ["delete all", f"stop when time > {sample:.12g}", "resume", "let last = length(time) - 1",
-              "let at = v(xm.vdda)[last]", f'echo "read {label} vdda $&at vdd {vdd:.6g}"', "let held = 0"]
-    for column in columns:
-        kept = "gt" if pattern else "lt"
-        lines.append(f"let held = held + {2 ** column} * (v(xm.xarr.xr15c{column}.q)[last] {kept} v(xm.vdda)[last] / 2)")
-    lines.append(f'echo "drv pattern {pattern} code {code} held $&held hold {hold:.12g} restore {restore:.12g}"')
+              "let at = v(xm.vdda)[last]", f'echo "read {label} vdda $&at vdd {vdd:.6g}"']
+    lines += row_mask(pattern) + [f'echo "drv {label} held $&mask hold {hold:.12g} restore {restore:.12g}"']
 lines += ["delete all", "resume", 'echo "rdy_timeouts = $&timeouts"']
 Path("drv_run.cmd").write_text("\n".join(lines) + "\n")

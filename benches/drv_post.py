@@ -1,45 +1,40 @@
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from vetsel.drv import bracketed, error_steps, rdy_waits, transient_drv  # noqa: E402
+from vetsel.drv import HELD, bracketed, early_rdys, error_steps, rdy_waits, row_states, transient_drv  # noqa: E402
 from vetsel.measure import MeasureError, crossings, read_table  # noqa: E402
-from vetsel.production import STEP_MV, tester_code  # noqa: E402
+from vetsel.production import tester_code  # noqa: E402
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 log = (run / "run.log").read_text()
-results = re.findall(r"^drv pattern (\d) code (\d+) held (\S+) hold (\S+) restore (\S+)\s*$", log, re.MULTILINE)
-if not results:
-    raise MeasureError("run.log has no retention results")
 
 # WAITS FOR RDY
 waits = rdy_waits(log)
-exits = [delay for _, delay, _ in waits[1:] if delay is not None]
+print(f"rdy_early = {early_rdys(log)}")
+exits = [delay for _, delay, _, _ in waits[1:] if delay is not None]
 if exits:
     print(f"rdy_exit_max_us = {1e6 * max(exits):.3f}")
-levels = [vdda for _, delay, vdda in waits if delay is not None]
+levels = [vdda for _, delay, vdda, _ in waits if delay is not None]
 if levels:
     print(f"rdy_vdda_min_v = {min(levels):.4f}")
 
+# TRANSIENT DRV AGAINST THE BUTTERFLY
 butterfly = read_table(run / "drv_butterfly.txt")
 drv_bf = {1: butterfly["drv1_mv"], 0: butterfly["drv0_mv"]}
+states = row_states(log)
+windows = {1: {}, 0: {}}
+for pattern, code, _, hold, restore in HELD.findall(log):
+    windows[int(pattern)][int(code)] = (float(hold), float(restore))
 waves = read_table(run / "drv_q.txt")
 time, vdda = waves["time"], waves["v(xm.vdda)"]
-
-held = {1: {}, 0: {}}
-windows = {1: {}, 0: {}}
-for pattern, code, mask, hold, restore in results:
-    pattern, code = int(pattern), int(code)
-    held[pattern][code] = int(float(mask))
-    windows[pattern][code] = (float(hold), float(restore))
 
 worst = 0.0
 flips = {1: [], 2: []}
 kept = {1: 0, 2: 0}
 for pattern in (1, 0):
-    codes = sorted(held[pattern])
+    codes = sorted(states[pattern])
     if not codes:
         raise MeasureError(f"no stepped codes ran for pattern {pattern}")
     spread = [max(drv, 100.0) for drv in drv_bf[pattern]]
@@ -47,14 +42,18 @@ for pattern in (1, 0):
     for column in range(16):
         if not bracketed(codes, drv_bf[pattern][column]):
             raise MeasureError(f"pattern {pattern} column {column}: butterfly DRV outside the stepped codes")
-        cell_held = {code: bool(held[pattern][code] >> column & 1) for code in codes}
-        worst = max(worst, error_steps(transient_drv(cell_held), drv_bf[pattern][column]))
+        cell = {code: states[pattern][code][column] for code in codes}
+        try:
+            drv_mv = transient_drv(cell)
+        except MeasureError as error:
+            raise MeasureError(f"pattern {pattern} column {column}: {error}") from error
+        worst = max(worst, error_steps(drv_mv, drv_bf[pattern][column]))
 
         # flip time one and two steps under the butterfly value
         q = waves[f"v(xm.xarr.xr15c{column}.q)"]
         for under in (1, 2):
             code = tester_code(drv_bf[pattern][column]) - under
-            if code not in windows[pattern]:
+            if code not in windows[pattern] or cell.get(code) is None:
                 continue
             start, end = windows[pattern][code]
             keep = (time >= start) & (time <= end)

@@ -10,14 +10,14 @@ ibias vdd ibias {ibias}
 * PINS
 * power-down from the operating point, clear 0.5 to 1.5 us, PD low at 1.5 us, CLR low 100 ns later,
 * retention at code 0 from 20 to 30 us
-vpd pd_s 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0)
-vclr clr_s 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.6u {vdd} 1.6001u 0)
-vret ret_s 0 pwl(0 0 20u 0 20.0001u {vdd} 30u {vdd} 30.0001u 0)
-rpd pd_s pd 1k
+vpd pd_pin 0 pwl(0 {vdd} 1.5u {vdd} 1.5001u 0)
+vclr clr_pin 0 pwl(0 0 0.5u 0 0.5001u {vdd} 1.6u {vdd} 1.6001u 0)
+vret ret_pin 0 pwl(0 0 20u 0 20.0001u {vdd} 30u {vdd} 30.0001u 0)
+rpd pd_pin pd 1k
 cpd pd 0 50f
-rclr clr_s clr 1k
+rclr clr_pin clr 1k
 cclr clr 0 50f
-rret ret_s ret 1k
+rret ret_pin ret 1k
 cret ret 0 50f
 
 * DEVICE UNDER TEST AND ITS NEIGHBOURS
@@ -65,7 +65,9 @@ crdy rdy 0 20f
 set num_threads=1
 option method=gear
 save v(vdda) v(pd) v(ret) v(rdy) v(reg_on) v(xsup.header_gate)
-tran 5n 46u 0 20n
+* The step is limited to 5 ns. At 20 ns the RDY latch flipped in one long step 0.48 us after RET
+* fell, with its set input low, and gave a false RDY at VDDA 0.27 V.
+tran 5n 46u 0 5n
 * quit here: ngspice reruns the measures at exit otherwise, and param measures fail there
 quit
 .endc

@@ -44,9 +44,11 @@ xreplica_sink replica_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 
 * window while the regulator still holds VDDA. A longer window let the header run at the replica's
 * current, and VDDA rose 0.5 V in 0.5 us. PD discharges exit_arm at once, so a key ramp never
 * sees it.
-* 0.42/1: weak, so the glitch of release as PD falls leaves no charge
-xexit_set exit_arm release_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinv_release release release_n vdd vss inv l=0.5
+* Charged by a copy of the release current, so it arms only after about 1 us of retention. A RET
+* pulse in active mode left it armed, and the replica then pulled a fully on header's gate up to
+* 1.15 V and kicked VDDA up to 200 mV above VDD.
+* 0.42/6 against the 1/2 release diode: about 0.06 uA
+xexit_set exit_arm release_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xexit_switch exit_arm hdr_on exit_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 1/4 mirror: about 0.2 uA
 xexit_sink exit_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

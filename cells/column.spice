@@ -9,8 +9,8 @@ xpeq bl pre_n blb vddp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * SENSE ENABLE
 * The latch foot fires two inverter delays after sae, so the isolation devices are already off
 * and the latch never pulls on the bitlines. The second inverter is doubled for the 2 um foot.
-xes sae saeb vddp vss inv
-xed saeb saed vddp vss inv wn=0.84 wp=1.68
+xes sae saeb vddp vss inv_n42p84
+xed saeb saed vddp vss inv_n84p168
 
 * ISOLATION
 * 1.0 um: passes the split onto the latch nodes well before sae
@@ -36,15 +36,15 @@ xfoot foot saed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * A side sets only with sae high, its own node low and the other node high. The NAND trips high
 * and the NOR low, so the common-mode dip of both latch nodes can never set and reset together.
 * senseb falls when bl is above blb. Weak NAND pull-downs and NOR pull-ups set the skew.
-xhs sense sae sensehb vddp vss nand2 wn=0.42 wp=0.84
-xhr senseb sae sensebhb vddp vss nand2 wn=0.42 wp=0.84
-xns senseb sensehb set vddp vss nor2 wn=0.84 wp=0.84
-xnr sense sensebhb reset vddp vss nor2 wn=0.84 wp=0.84
+xhs sense sae sensehb vddp vss nand2_n42p84
+xhr senseb sae sensebhb vddp vss nand2_n42p84
+xns senseb sensehb set vddp vss nor2_n84p84
+xnr sense sensebhb reset vddp vss nor2_n84p84
 * default NOR latch, it only drives its twin and the buffer
-xnq reset qb q vddp vss nor2
-xnqb set q qb vddp vss nor2
+xnq reset qb q vddp vss nor2_n42p168
+xnqb set q qb vddp vss nor2_n42p168
 
 * OUTPUT BUFFER
 * doubled inverter for the dout wire to the pin
-xbo qb dout vddp vss inv wn=0.84 wp=1.68
+xbo qb dout vddp vss inv_n84p168
 .ends

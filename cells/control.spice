@@ -14,15 +14,18 @@ xallon allon_n allon vdd vss inv wn=0.84 wp=1.68 l=0.25
 xhdr pd ret hdr_on vdd vss nor2 wn=0.42 wp=0.84 l=0.5
 
 * REGULATOR ENABLE
-* Set only by RET with PD low, cleared by PD with priority or by RDY once RET is low, so set and
-* reset are never asserted together. Leaving retention the regulator holds VDDA until RDY.
+* Set by RET with PD low, cleared by PD or by RDY once RET is low. Leaving retention the regulator
+* holds VDDA until RDY.
 xiret ret ret_n vdd vss inv wn=0.42 wp=0.42 l=0.5
 xrets_n pdb ret rets_n vdd vss nand2 wn=0.42 wp=0.42 l=0.5
 xrets rets_n ret_s vdd vss inv wn=0.42 wp=0.42 l=0.5
 xrdyc rdy ret_n rdy_clr_n vdd vss nand2 wn=0.42 wp=0.42 l=0.5
 xrclr pdb rdy_clr_n rclr vdd vss nand2 wn=0.42 wp=0.42 l=0.5
+* The set is gated by the reset, so the reset has priority where their edges overlap by a gate, as
+* on RET rising with RDY high and on PD rising in retention.
+xset rets_n rclr reg_set vdd vss nor2 wn=0.42 wp=0.84 l=0.5
 xsr1 rclr flag_n reg_on vdd vss nor2 wn=0.42 wp=0.84 l=0.5
-xsr2 ret_s reg_on flag_n vdd vss nor2 wn=0.42 wp=0.84 l=0.5
+xsr2 reg_set reg_on flag_n vdd vss nor2 wn=0.42 wp=0.84 l=0.5
 
 * bitline clamp request: every mode but active with RDY
 xclreq hdr_on rdy clamp_req vdd vss nand2 wn=0.42 wp=0.42 l=0.5
@@ -47,8 +50,8 @@ xcpd vddp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * INPUT LATCHES
 * transparent while CLK is low, so the access starts from settled inputs at the rising edge
-xck clk clkb vddp vss inv
-xck2 clkb clki vddp vss inv wn=0.84 wp=1.68
+xck clk clkb vddp vss inv_n42p84
+xck2 clkb clki vddp vss inv_n84p168
 xla0 addr0 clkb a0 vddp vss dlatch
 xla1 addr1 clkb a1 vddp vss dlatch
 xla2 addr2 clkb a2 vddp vss dlatch
@@ -63,44 +66,44 @@ xld2 din2 clkb d2 vddp vss dlatch
 xld3 din3 clkb d3 vddp vss dlatch
 
 * ACCESS PHASE
-xrw re_l we_l rw_n vddp vss nor2
-xrwb rw_n rw vddp vss inv
+xrw re_l we_l rw_n vddp vss nor2_n42p168
+xrwb rw_n rw vddp vss inv_n42p84
 * prech_ok is active mode with RDY, taken after the clamp's release so no access overlaps it
-xacc clki rw prech_ok acc_n vddp vss nand3
-xacb acc_n acc vddp vss inv wn=0.84 wp=1.68
+xacc clki rw prech_ok acc_n vddp vss nand3_n126p84
+xacb acc_n acc vddp vss inv_n84p168
 * precharge off as soon as the access starts, and held on statically in idle cycles
-xpre prech_ok acc_n pre_on_n vddp vss nand2
-xpreb pre_on_n pre_on vddp vss inv wn=0.84 wp=1.68
-xpren pre_on pre_n vddp vss inv wn=2.52 wp=5.04
+xpre prech_ok acc_n pre_on_n vddp vss nand2_n84p84
+xpreb pre_on_n pre_on vddp vss inv_n84p168
+xpren pre_on pre_n vddp vss inv_n252p504
 * wordlines follow the precharge release by two gate delays, and a read drops them as SAE fires so
 * the bitlines split by no more than the sense needs
-xwl1 acc sae_n wl_d1 vddp vss nand2
-xwl2 wl_d1 wlen vddp vss inv wn=0.84 wp=1.68
+xwl1 acc sae_n wl_d1 vddp vss nand2_n84p84
+xwl2 wl_d1 wlen vddp vss inv_n84p168
 
 * write enable for the whole access phase of a write cycle
-xwen clki we_l prech_ok wen_n vddp vss nand3
-xwenb wen_n wen vddp vss inv wn=0.84 wp=1.68
+xwen clki we_l prech_ok wen_n vddp vss nand3_n126p84
+xwenb wen_n wen vddp vss inv_n84p168
 
 * column group select
-xc0b c0 c0b vddp vss inv
-xc1b c1 c1b vddp vss inv
-xs0n c0b c1b s0n vddp vss nand2
-xs1n c0 c1b s1n vddp vss nand2
-xs2n c0b c1 s2n vddp vss nand2
-xs3n c0 c1 s3n vddp vss nand2
-xs0 s0n sel0 vddp vss inv
-xs1 s1n sel1 vddp vss inv
-xs2 s2n sel2 vddp vss inv
-xs3 s3n sel3 vddp vss inv
+xc0b c0 c0b vddp vss inv_n42p84
+xc1b c1 c1b vddp vss inv_n42p84
+xs0n c0b c1b s0n vddp vss nand2_n84p84
+xs1n c0 c1b s1n vddp vss nand2_n84p84
+xs2n c0b c1 s2n vddp vss nand2_n84p84
+xs3n c0 c1 s3n vddp vss nand2_n84p84
+xs0 s0n sel0 vddp vss inv_n42p84
+xs1 s1n sel1 vddp vss inv_n42p84
+xs2 s2n sel2 vddp vss inv_n42p84
+xs3 s3n sel3 vddp vss inv_n42p84
 
 * REPLICA TIMING
 * The replica wordline runs through the same four gates as a decoded wordline (predecode NAND3, its
 * allon NAND2, row NAND2, driver) into the load of a row, and two cell-like stacks discharge a
 * replica bitline with the load of a real one. SAE fires when the replica crosses the detector's
 * threshold, when a real bitline has moved by about half as much.
-xrw1 wlen vddp vddp rw1 vddp vss nand3
-xrw2 rw1 vddp rw2 vddp vss nand2
-xrw3 rw2 vddp rw3 vddp vss nand2
+xrw1 wlen vddp vddp rw1 vddp vss nand3_n126p84
+xrw2 rw1 vddp rw2 vddp vss nand2_n84p84
+xrw3 rw2 vddp rw3 vddp vss nand2_n84p84
 xrw4 rw3 rwl vddp vss inv wn=1.5 wp=3
 * 16 fF of wire and the gates of 32 access devices
 crwl rwl vss 21f
@@ -129,11 +132,11 @@ xrl12 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 
 xrl13 rbl vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * estimated wire and the sense amplifier's input, as on a real bitline
 crbl rbl vss 14f
-xrdet rbl rfired vddp vss inv wn=0.42 wp=0.42
-xrdetb rfired rbl_high vddp vss inv
+xrdet rbl rfired vddp vss inv_n42p42
+xrdetb rfired rbl_high vddp vss inv_n42p84
 * SAE holds itself until the clock falls, because the replica stops near its threshold once the
 * wordlines drop
-xsaeh rbl_high sae_n fired vddp vss nand2
-xsae acc re_l fired sae_n vddp vss nand3
-xsaeb sae_n sae vddp vss inv wn=1.68 wp=3.36
+xsaeh rbl_high sae_n fired vddp vss nand2_n84p84
+xsae acc re_l fired sae_n vddp vss nand3_n126p84
+xsaeb sae_n sae vddp vss inv_n168p336
 .ends

@@ -1,3 +1,6 @@
+* Gates sized on a kit bin edge (L of 0.25, 0.5, 1 or 2 um, W of 3 um) stay on this cell. ngspice puts a
+* size passed as a parameter in the bin that ends at the edge and a literal size in the bin that starts
+* there, and the fixed-size cells are literal.
 .subckt inv a y vdd vss wn=0.42 wp=0.84 l=0.15
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}

@@ -1,3 +1,6 @@
+* Gates sized on a kit bin edge (L of 0.25, 0.5, 1 or 2 um, W of 3 um) stay on this cell. ngspice puts a
+* size passed as a parameter in the bin that ends at the edge and a literal size in the bin that starts
+* there, and the fixed-size cells are literal.
 .subckt nor2 a b y vdd vss wn=0.42 wp=1.68 l=0.15
 xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 xpb y b m vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}

@@ -286,25 +286,29 @@ xnble vdda ret nbl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xnbl nbl nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA keeps the pass device in its working range at no load
 
 * ENTRY COMPARATOR
+* Enabled by reg_on rather than RET, so it still runs from an exit until RDY. Started with RET, it
+* needed 0.2 us to set done after a short RET low or an early re-entry, and the full sink ran that
+* long from a VDDA already under the tap.
 xnkr kbias nbias nkr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
-xnkre nkr ret vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnkre nkr reg_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpkr kbias kbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the tail is twice this diode
-xpkru kbias ret vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpkru kbias reg_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpkt ktail kbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA tail for a short decision delay
 xpka cmp vdda ktail ktail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a low source voltage at code 31 and 1.62 V
 xpkb kd tap2 ktail ktail sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnkd kd kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load for a fast output
 xnko cmp kd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnkp cmp ret_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reads above while disabled
+xnkp cmp reg_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reads above while disabled
 * Logic is long channel for low power-down leakage
 xir ret ret_n vdd vss inv l=0.5
-xia cmp above vdd vss inv l=0.35
+xirg reg_on reg_on_n vdd vss inv l=0.5
+xia cmp above vdd vss inv_n42p84_l35
 
 * ENTRY LATCH
 * done sets when VDDA first falls below the comparator's tap and holds for the rest of the hold,
 * because the sink's own switching and the regulator's first overshoot would otherwise retrigger it
-xld above done_n done vdd vss nand2 l=0.35
-xldn ret done done_n vdd vss nand2 l=0.35
+xld above done_n done vdd vss nand2_n84p84_l35
+xldn ret done done_n vdd vss nand2_n84p84_l35
 
 * ENTRY TIMER
 * The header's slow turn-off kicks VDDA up through its Miller capacitor for about 2 us after RET,
@@ -314,11 +318,11 @@ xtmp tmr ret vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 p
 xtms tmr ret tm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtmi tm1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA nominal, about 0.2 uA at the timer's low drain voltage
 xtmc tmr vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xtmx tmr expired vdd vss inv l=0.35
-xfin done expired fin_n vdd vss nand2 l=0.35
-xsk ret fin_n sinking_n vdd vss nand2 l=0.35
-xskb sinking_n sinking vdd vss inv l=0.35
-xtie ret_n done tie vdd vss nor2 l=0.35
+xtmx tmr expired vdd vss inv_n42p84_l35
+xfin done expired fin_n vdd vss nand2_n84p84_l35
+xsk ret fin_n sinking_n vdd vss nand2_n84p84_l35
+xskb sinking_n sinking vdd vss inv_n42p84_l35
+xtie ret_n done tie vdd vss nor2_n42p168_l35
 
 * GATE PRE-BIAS IN ENTRY
 * Until VDDA first reaches the comparator's tap, the pass gate is tied to an 8x replica diode fed

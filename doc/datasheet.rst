@@ -68,6 +68,28 @@ and the regulator (a folded-cascode OTA with a pfet_01v8_lvt pair, a PMOS pass d
 bleeder) holds it. Leaving retention, the regulator stays on until RDY, so VDDA never falls below
 the code.
 
+Sequencing
+----------
+
+The macro relies on the following order of its mode pins. A controller that breaks it is outside
+this datasheet, and the cases below show why.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Outside it
+   * - Every power-up from power-down goes through a clear of at least 1 us, and CLR falls no
+       earlier than PD.
+     - Without the clear's pre-bias the header starts from VDD. In scratch review runs VDDA dipped to
+       -99 mV (ss_cold) with CLR falling 20 ns before PD, and to -197 mV with no clear, and RDY then
+       took over 20 us at ss_cold.
+   * - RET is low in power-down and through the clear, and rises only with RDY high.
+     - RET falling 20 ns after PD set the regulator's enable through the key ramp, so the ramp
+       reversed while the cells decided (scratch review runs at ss_cold and ff_hot).
+   * - After RET falls, RET stays low until RDY.
+     - A re-entry 1 us after an exit took VDDA 62 mV under code 0 at ss_cold (scratch review runs).
+
 Layout
 ------
 

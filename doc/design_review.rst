@@ -7,6 +7,9 @@ severity, the fix carried into the design, and the test or run that covers it wi
 Results name the run and say whether they come from the schematic, the extracted array or the model.
 The rows V1 to V8 come from a review of the first transistor cut, made by reading its netlists and its
 benches' waveforms, and the rows X1 on from a review of the later changes to the retention entry.
+The rows Z1 to Z7 come from a review of the mode control (PD, CLR, RET, the regulator's enable, the
+exit's one-shot and the entry latch) by a reviewer who had only the requirements and the netlists
+and worked pin sequences through them in scratch simulations without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +119,8 @@ benches' waveforms, and the rows X1 on from a review of the later changes to the
        when PD fell, so VDDA stepped from 0.1 to 0.6 V in 20 to 40 ns at every key power-up and the
        cells decided on that step.
      - Serious
-     - reg_on is set by RET with PD low and reset by PD or by RDY with RET low, never both together.
+     - reg_on is set by RET with PD low and reset by PD or by RDY with RET low, and the set is gated
+       by the reset (Z6).
      - Row ramp_shape (macro bench, steepest VDDA rise in any 200 ns from PD falling to RDY, at most
        100 mV, every corner, 2 samples). Block runs: 49.2 and 55.9 mV at tt, 53.9 and 60.5 mV at
        ss_cold, reg_on at most 1 mV through the key read. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): 47.1 to 69.6 mV at every corner (worst ff_hot), 0 errors in all 11 macro runs.
@@ -143,7 +147,11 @@ benches' waveforms, and the rows X1 on from a review of the later changes to the
      - Gear, PWL pins and a 200 ns step limit, off devices for the other 15 rows' load, and a wait that
        counts its time-outs; the bench is in the configuration.
      - Rows drv_agreement and drv_timeouts (every corner, 2 samples). A block run at tt without
-       mismatch gave one time-out and 3.69 steps, so the exit is still wrong. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): 11 to 18 steps at tt, ss_cold, sf_cold and ff_hot, 6 and 9 time-outs at ff_hot, and both fs_hot runs stopped with a fatal ngspice error. Open, on the pending list.
+       mismatch gave one time-out and 3.69 steps, so the exit is still wrong. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): 11 to 18 steps at tt, ss_cold, sf_cold and ff_hot, 6 and 9 time-outs at ff_hot, and both fs_hot runs stopped with a fatal ngspice error. Open, on the pending list. Later scratch runs found the drv
+       bench's hot-corner writes lost to a refused PWL alter (now loaded through a vector), the early
+       RDY of Y1 a solver step (now paced), and the transient DRV out of reach with a 20 us hold at tt
+       and the cold corners, where cells one step under their butterfly DRV hold for 0.1 to over
+       1 ms. On the pending list, with an out_of_reach entry asked for drv_agreement.
    * - V5
      - Leaving retention took 15 to 16 us to RDY at tt, because the header gate fell from VDD for about
        5 us before VDDA moved.
@@ -162,7 +170,13 @@ benches' waveforms, and the rows X1 on from a review of the later changes to the
      - Not met. The kit's transistors cost about 1 MB each in ngspice and their subcircuit expansion
        grows with the square of the device count, so every bench with the whole array holds 1.3 to
        2.9 GB. A macro run takes 14 to 17 CPU minutes (plan 5), about 10 of them in its 96 clocked
-       cycles. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): about 66 minutes for the spec rows and about 25 more for the fault on 8 cores; on the pending list.
+       cycles. Whole signoff run on a clean clone of commit ce0fa37 (extracted array): about 66 minutes for the spec rows and about 25 more for the fault on 8 cores; on the pending list. The
+       quadratic set-up came from gates sized by parameter, whose transistors keep all 48 model bins;
+       fixed-size gate cells cut the macro's set-up from 66 to 14 s and its size from 2.91 to 2.70 GB
+       (scratch runs, nominal figures unchanged). A kit transistor still costs 0.77 MB pruned to one
+       bin, and the array alone holds 1.22 GB, so 1 GB a run cannot be reached with the whole array
+       at transistor level in this simulator, and the macro's transient alone takes about 17 CPU
+       minutes.
    * - V7
      - Benches stood in for neighbours: a behavioural entry sink in the ramp bench and 6 pF to VDD
        for the header in the loop bench.
@@ -199,10 +213,72 @@ benches' waveforms, and the rows X1 on from a review of the later changes to the
        fell with VDDA at 0.43 to 0.55 V in 2 of 57 retention exits at tt, and at 87 % of VDD in one
        exit at ff_hot. An early RDY releases the bitline clamps and starts precharge onto cells held
        at a few hundred millivolts.
-     - Serious if it is the circuit
-     - Not fixed yet. A scratch copy of the ramp bench with the exit from code 12 at tt, no mismatch
-       and a 4 ns step limit did not show it: the detector's sense node stayed under 12 mV through
-       the exit's pre-bias and RDY rose 8.83 us after RET at 97.3 % of VDD. Whether the drv bench's
-       case is its 20 ns steps or the mismatch draw is not settled. The drv bench's post rejects any
-       RDY with VDDA under 90 % of VDD.
-     - drv bench (scratch runs at tt and ff_hot); listed on the pending list.
+     - Serious if it were the circuit
+     - The solver, not the circuit. A replay of tt sample 2 with the same history reproduced the
+       early RDY with the bench's steps (0.476 us, VDDA 0.514 V), where one 6 ns step at the end of
+       the exit's pre-bias flipped the ready latch with SET low, and with 2 ns steps over that edge
+       RDY came after 8.80 us at 1.749 V. The drv bench now holds the step near 2 ns while exit_n
+       rises, and counts every RDY with VDDA under 90 % of VDD.
+     - Row drv_rdy_early (drv bench, every corner, 2 samples). Scratch runs: 0 at tt and sf_cold. A
+       related glitch after RDY's edge remains at ff_hot (pending row drv_rdy_glitch).
+   * - Z1
+     - In power-down with any access pin high (the last address of a read-out is 15), the pin fed
+       its input latch's transmission gate, whose PMOS sits in the gated periphery's well, and drove
+       that supply up to about 1 V: 116 uA from ADDR3 alone at ff_hot, 81 uA at tt.
+     - Serious
+     - The latch's input stage is a clocked inverter, so a pin reaches transistor gates only.
+     - Row pd_leakage_pins (leakage bench with every access pin high, ff_hot). Scratch runs at
+       ff_hot: 131.6 uA with all 12 pins high before the fix, under 1 fA after it, with pd_leakage
+       0.70 nA both times.
+   * - Z2
+     - A power-up whose CLR falls before PD, or that has no clear, loses the header's pre-bias: VDDA
+       dipped to -99 mV and -197 mV at ss_cold, and without a clear RDY took over 20 us.
+     - Serious
+     - Not changed in the circuit. The datasheet's sequencing rules require a clear of at least 1 us
+       before every power-up, with CLR falling no earlier than PD, and the controller must keep them.
+     - Scratch review runs at ss_cold, fs_hot and ff_hot. The controller and its bench, which must
+       check the order, are not built.
+   * - Z4
+     - A clear with RET high and RET falling 20 ns after PD set the regulator's enable through the
+       key ramp, so the OTA pulled VDDA back from 89 to 25 mV at ss_cold while the cells decided,
+       and the ramp then stepped 94 to 119 mV in 200 ns.
+     - Serious
+     - Not changed in the circuit. The datasheet requires RET low in power-down and through the
+       clear, and RET may rise only with RDY high.
+     - Scratch review runs at ss_cold and ff_hot. The controller and its bench are not built.
+   * - Z3
+     - At code 0, RET low for 5 or 20 ns in a hold, or a re-entry 0.1 or 1 us after an exit, took
+       VDDA down to 37 to 51 mV, because RET low also unbiased the entry comparator, and on re-entry
+       the 5 uA sink ran for the 0.2 us that the comparator needed from a VDDA already under the tap.
+     - Serious for the DRV data
+     - The entry comparator is enabled by reg_on, which holds from RET until RDY. A first attempt
+       that cleared the entry latch on reg_on instead left the pass gate parked and took VDDA below
+       ground on a 1 us re-entry, so it was dropped. The datasheet requires RET to stay low from an
+       exit until RDY.
+     - Scratch copies of the review decks at ss_cold: the 5 and 20 ns RET lows and the 0.1 us
+       re-entry now reach 9.1, 8.8 and 9.5 mV under the code (limit 8 mV), and the 1 us re-entry
+       still 62.4 mV under it, which is open and on the pending list.
+   * - Z5
+     - A RET pulse of 5 or 100 ns in active mode armed the exit's one-shot, which pulled a fully on
+       header's gate up to 1.15 V and kicked VDDA 100 to 200 mV above VDD (ff_hot and tt).
+     - Minor
+     - exit_arm is charged by a 0.06 uA copy of the release current, so it arms only after about
+       1 us of retention.
+     - Scratch copy of the review deck at ff_hot: VDDA above VDD fell from 165 and 99 mV to 3.3 and
+       6.5 mV. Rows ramp_turnoff_max, retention_exit and rdy_level_exit (ramp bench).
+   * - Z6
+     - The reg_on latch's set and reset could both be asserted for about one gate delay, on RET
+       rising with RDY high and on PD rising in retention (by reading).
+     - Minor
+     - The set is gated by the reset (reg_set is ret_s and not rclr).
+     - A scratch run at ff_hot saw no overlap on RET rising before the fix, and reg_set rising
+       0.4 ns after rclr fell after it. The PD-rising direction was only read.
+   * - Z7
+     - The ramp bench drove the control block's outputs pd_s, clr_s and ret_s from its pin sources,
+       so the control block's buffers and its RET-and-not-PD gating were bypassed.
+     - Minor
+     - The sources drive their own pin nodes through 1 kohm and 50 fF into the control block, and
+       the bench's step is limited to 5 ns, because at 20 ns the ready latch flipped in one step and
+       gave a false RDY at VDDA 0.27 V.
+     - Rows of the ramp bench. Scratch runs with every change: ramp_time 10.42 us at tt and 11.51 us
+       at ss_cold, retention_exit 10.86 us at ss_cold, rdy_level 97.3 to 97.6 %.

@@ -313,3 +313,96 @@ At fs_hot some butterfly lobes stay closed up to about 470 mV, above the sweep's
 436 mV, so no stepped code bracketed them. The code script stopped, wrote no command file, and
 ngspice ended with a fatal error in both fs_hot runs. The sweep now runs to 612 mV, one step past
 code 31.
+
+Transient DRV far below the butterfly DRV
+-----------------------------------------
+
+With a 20 us hold the drv bench read DRVs 8 to 10 steps under the butterfly values at tt and
+ss_cold. Scratch decks of the 16 extracted cells of the critical row, each on its own VDDA with the
+retention bias, separated the causes. One step under its butterfly DRV, a cell's low node (3.6 to
+4.1 fF) charges from VSS on 2.3 to 3.1 pA at tt and 0.13 to 0.27 pA at ss_cold, and its least net
+current on the way up is 0.4 to 1.4 pA at tt and under 0.07 pA at ss_cold. The cells therefore lose
+their data only after 118 to 943 us at tt, and none within 1 ms at ss_cold or sf_cold, while at
+ff_hot and fs_hot every cell loses it within 0.8 to 12.9 us. The retention entry also couples the low
+nodes to about -110 mV through the cells' own capacitances as VDDA falls under about 0.5 V, and even a
+40 us linear fall, ten times the settle limit, leaves -42 to -68 mV, so no entry shape removes it.
+The hold, not the circuit, sets the figure at tt and the cold corners, and no fix was made. The same
+scratch runs showed that the read-back after the exit moves by up to 10 steps a cell between the
+default current tolerance (1 pA, above the cells' currents at ss_cold) and abstol = 1e-16.
+
+Access pins feeding the gated periphery in power-down
+-----------------------------------------------------
+
+A design review's whole-macro run at ff_hot drew 116 uA from ADDR3 held high in power-down. Each
+access pin entered its input latch through a transmission gate on the gated supply, so a high pin
+forward-biased the PMOS junction into that well and drove the supply, which its pull-down holds at
+VSS, up to about 1 V. The leakage bench held every access pin at VSS and measured only VDD and VREF,
+so it never saw the current. The latch's input stage is now a clocked inverter, so a pin reaches
+transistor gates only, and the leakage bench holds every access pin high and prints the pins' own
+current. At ff_hot that current fell from 131.6 uA (gated supply at 1.25 V) to under 1 fA.
+
+Early RDY on a retention exit
+-----------------------------
+
+In the drv bench a step of 6 to 13 ns at the end of the exit's pre-bias, as exit_n rose, let Newton
+settle the ready latch in its other state with SET low, so RDY rose 0.4 to 0.5 us after RET fell with
+VDDA near the code. A replay of tt sample 2 with the same history gave RDY at 0.476 us and 0.514 V
+with the bench's steps, and at 8.80 us and 1.749 V with 2 ns steps over that edge. The bench now
+holds the step near 2 ns while exit_n rises, and the circuit is unchanged.
+
+drv writes lost at the hot corners
+----------------------------------
+
+drv_codes.py set each pin with ``alter @v[pwl] = [list]``, which ngspice refuses beyond about 1000
+words ("alter: too many args") while keeping the old wave. From about 31 stepped codes the clock's
+list was longer than that, so CLK stayed low and no write took place at ff_hot and fs_hot. The waves
+now load through a vector one element a line, the row is read back after each write, and the post
+does not judge a cell at a code where its write did not take.
+
+First ramp stuck below RDY's trip
+---------------------------------
+
+At sf_cold sample 1 ten cells of the drv bench's row were still undecided at 35 % of VDD. With the
+bench's pace off between 35 and 80 % of VDD the solver took 1 us steps, and those cells stayed
+between their states and held VDDA at 94.6 % of VDD, so RDY timed out. The whole first ramp is now
+paced, and RDY came after 8.74 us at 97.9 % of VDD.
+
+Gate cells sized by parameter kept every model bin
+--------------------------------------------------
+
+A kit transistor whose W and L reach it as subcircuit parameters keeps all 48 of its model bins, and
+ngspice searches its model lists linearly, so the macro's set-up took 66 s and 2.78 GB. The common
+gate sizes now have fixed-size cells with literal sizes, which ngspice prunes to one bin. Set-up fell
+to 14 s and 2.60 GB with every nominal figure unchanged in scratch runs of the periph, ramp, macro
+and drv benches. Gates on a bin edge stay on the parametric cells, because ngspice bins a literal
+edge size into the bin above the edge and a parameter into the bin below. Mismatch samples are now
+drawn in a different order, since pruned bins no longer consume the kit's zero-weighted random terms.
+
+Ramp bench bypassed the control block
+-------------------------------------
+
+The ramp bench's PD, CLR and RET sources drove pd_s, clr_s and ret_s, which are the control block's
+outputs, so its buffers and its RET-and-not-PD gating were never exercised by the ramp rows. The
+sources now drive their own pin nodes through 1 kohm and 50 fF into the control block. At a 20 ns
+step the ready latch then flipped in one step 0.48 us after RET fell, with its set input low, and gave
+RDY at VDDA 0.27 V. With a 5 ns step limit the same cells gave RDY at 97.3 % of VDD, so the bench now
+uses 5 ns.
+
+RET glitch or early re-entry pulled VDDA under the code
+-------------------------------------------------------
+
+A design review found that at code 0 a RET low of 5 or 20 ns in a hold, or a re-entry 0.1 or 1 us
+after an exit, took VDDA down to 37 to 51 mV. RET low also unbiased the entry comparator, so on
+re-entry the 5 uA sink and the gate pre-bias ran for the 0.2 us the comparator needed to decide, from
+a VDDA already under the tap. The comparator is now enabled by reg_on, which holds until RDY. Clearing
+the entry latch on reg_on instead was tried first and dropped, because on a 1 us re-entry the pass
+gate, parked at 1.37 V, kicked VDDA below ground as the loop took over. A re-entry 1 us after an exit
+still reaches 62 mV under the code at ss_cold.
+
+RET pulse in active mode kicked VDDA above VDD
+----------------------------------------------
+
+A RET pulse of a few nanoseconds in active mode armed exit_arm, and the exit's one-shot then pulled
+the fully on header's gate up to 1.15 V through the replica, so VDDA rose up to 200 mV above VDD at
+ff_hot. exit_arm is now charged by a 0.06 uA copy of the release current and arms only after about
+1 us of retention.

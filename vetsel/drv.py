@@ -105,13 +105,17 @@ def stepped_codes(drvs_mv):
 def transient_drv(held):
     """The lowest stepped code from which a cell holds at every higher stepped code, in mV.
 
-    held maps each stepped code to whether the cell kept its pattern there. A cell that lost it at the
-    highest stepped code gets one step above that code.
+    held maps each stepped code to whether the cell kept its pattern there, or None where the run
+    cannot tell (no write, no read, or a read with VDDA low). A cell that lost its pattern at the
+    highest stepped code gets one step above that code. An unknown code above the first loss leaves
+    the DRV open, which fails.
     """
     if not held:
         raise MeasureError("no stepped codes")
     drv_code = None
     for code in sorted(held, reverse=True):
+        if held[code] is None:
+            raise MeasureError(f"code {code} is not known, so the DRV is open")
         if not held[code]:
             break
         drv_code = code
@@ -136,8 +140,10 @@ def bracketed(codes, butterfly_mv):
 EDGE = 100e-12
 CYCLE = 20e-9
 HOLD = 24e-6  # 4 us settle and the 20 us hold
-RDY_WAIT = 17e-6  # RET low to the sample; RDY must have come by then at every corner
-TIMEOUT = RDY_WAIT - 100e-9  # RET low to the end of the wait for RDY
+RAMP_LIMIT = 16e-6  # the slowest ramp and retention exit that the project's rows allow
+RDY_WAIT = RAMP_LIMIT + 1e-6  # PD or RET low to the sample of the row
+TIMEOUT = RDY_WAIT - 100e-9  # PD or RET low to the end of the wait for RDY
+WRITE_CHECK = 4 * CYCLE + 8e-9  # start of the write to its read-back, after WE falls
 PD_FALL = 2.3e-6
 # The hold may take 1 us steps. The deck's pace source holds the step near 20 ns around every
 # RET and RDY edge and on the ramps, so this limit only applies where nothing moves.
@@ -164,9 +170,9 @@ def schedule(codes, vdd):
     """Pin waves and sample windows of the drv transient.
 
     codes maps each pattern (1, then 0) to its stepped codes. The run is a clear, a first ramp, then
-    for each pattern and code: four write cycles of row 15, RET high at the code for HOLD, RET low,
-    and a sample of the row RDY_WAIT later. Returns (waves, first_check, samples), samples being
-    (pattern, code, hold_start, restore, sample_time).
+    for each pattern and code: four write cycles of row 15, a read-back of the row, RET high at the
+    code for HOLD, RET low, and a sample of the row RDY_WAIT later. Returns (waves, first_check,
+    samples), samples being (pattern, code, written, hold_start, restore, sample_time).
     """
     if sorted(codes) != [0, 1] or not all(codes.values()):
         raise MeasureError("both patterns need stepped codes")
@@ -190,48 +196,92 @@ def schedule(codes, vdd):
                 waves["vcsel1"].step(now + CYCLE * group + EDGE, vdd * (group >> 1))
                 waves["vclk"].step(now + CYCLE * group + CYCLE / 2, vdd)
                 waves["vclk"].step(now + CYCLE * (group + 1) - EDGE, 0.0)
+            # The code goes with WE's fall, so the two make one event for the solver.
             waves["vwe"].step(now + 4 * CYCLE + 5e-9, 0.0)
             for bit in range(5):
-                waves[f"vcode{bit}"].step(now + 4 * CYCLE + 10e-9, vdd * (code >> bit & 1))
+                waves[f"vcode{bit}"].step(now + 4 * CYCLE + 5e-9, vdd * (code >> bit & 1))
             hold = now + 4 * CYCLE + 30e-9
             waves["vret"].step(hold, vdd)
             restore = hold + HOLD
             waves["vret"].step(restore, 0.0)
-            samples.append((pattern, code, hold, restore, restore + RDY_WAIT))
+            samples.append((pattern, code, now + WRITE_CHECK, hold, restore, restore + RDY_WAIT))
             now = restore + RDY_WAIT + 50e-9
     return waves, first_check, samples
 
 
-# WAITS FOR RDY
+def pwl_lines(name, wave):
+    """ngspice lines that load a wave into a source's PWL through a vector.
+
+    An alter given the corners as a list takes at most about 1000 words: a longer one is refused with
+    "alter: too many args" and the source keeps its old wave, which a write's clock exceeded from about
+    31 stepped codes on. A vector filled one element a line has no such limit.
+    """
+    values = [number for corner in wave.corners for number in corner]
+    lines = [f"let wave = vector({len(values)})"]
+    lines += [f"let wave[{index}] = {value:.12g}" for index, value in enumerate(values)]
+    return lines + [f"alter @{name}[pwl] = wave"]
+
+
+# LOG OF A RUN
 
 WAIT = re.compile(r"^rdy (first ramp|pattern (\d) code (\d+)) (after (\S+) vdda (\S+)|time-out) vdd (\S+)\s*$", re.M)
 READ = re.compile(r"^read pattern (\d) code (\d+) vdda (\S+) vdd (\S+)\s*$", re.M)
+WROTE = re.compile(r"^wrote pattern (\d) code (\d+) mask (\S+)\s*$", re.M)
+HELD = re.compile(r"^drv pattern (\d) code (\d+) held (\S+) hold (\S+) restore (\S+)\s*$", re.M)
+STUCK = re.compile(r"^pattern (\d) code (\d+): RDY high in the hold\s*$", re.M)
+RDY_LEVEL = 0.9  # least VDDA at RDY, against the detector's trip near 95 % of VDD
+READ_LEVEL = 0.95  # least VDDA at a read, as a tester would see the row
 
 
 def rdy_waits(log):
-    """The waits for RDY in a drv run's log as (label, delay_s, vdda_v), delay None on a time-out.
+    """The waits for RDY in a drv run's log as (label, delay_s, vdda_v, vdd_v), delay None on a time-out.
 
-    A wait must end with VDDA at 90 % of VDD or more, or RDY did not follow the array supply, and a
-    read must find VDDA at 95 % of VDD or more, or the row is read in a state no tester would see.
-    The exit waits must match the reads one for one.
+    The first wait follows the first ramp and the others match the reads one for one.
     """
-    stuck = re.search(r"^(pattern \d code \d+): RDY high in the hold", log, re.M)
-    if stuck:
-        raise MeasureError(f"{stuck.group(1)}: RDY stayed high in the hold, so its wait proves nothing")
     waits = []
     for label, _, _, _, delay, vdda, vdd in WAIT.findall(log):
         if delay:
-            if float(vdda) < 0.9 * float(vdd):
-                raise MeasureError(f"{label}: RDY with VDDA at {float(vdda):.3f} V")
-            waits.append((label, float(delay), float(vdda)))
+            waits.append((label, float(delay), float(vdda), float(vdd)))
         else:
-            waits.append((label, None, None))
+            waits.append((label, None, None, float(vdd)))
     if not waits or waits[0][0] != "first ramp":
         raise MeasureError("no wait for RDY after the first ramp")
-    reads = READ.findall(log)
-    if [f"pattern {p} code {c}" for p, c, _, _ in reads] != [label for label, _, _ in waits[1:]]:
+    reads = [f"pattern {pattern} code {code}" for pattern, code, _, _ in READ.findall(log)]
+    if reads != [wait[0] for wait in waits[1:]]:
         raise MeasureError("the exits' waits for RDY and the reads do not match")
-    for pattern, code, vdda, vdd in reads:
-        if float(vdda) < 0.95 * float(vdd):
-            raise MeasureError(f"pattern {pattern} code {code}: VDDA at {float(vdda):.3f} V at the read")
     return waits
+
+
+def early_rdys(log):
+    """RDY with VDDA low: waits that ended on RDY under RDY_LEVEL of VDD, and exits whose RDY was
+    already high at the end of the hold."""
+    waits = rdy_waits(log)
+    early = sum(1 for _, delay, vdda, vdd in waits if delay is not None and vdda < RDY_LEVEL * vdd)
+    return early + len(STUCK.findall(log))
+
+
+def row_states(log, columns=16):
+    """What each cell of the row did at each stepped code, per pattern: {pattern: {code: [state]}}.
+
+    A state is True where the cell kept its pattern through the hold, False where it lost it, and
+    None where the run cannot tell: the write did not set the cell, or the read found VDDA under
+    READ_LEVEL of VDD.
+    """
+    full = (1 << columns) - 1
+    written = {}
+    for pattern, code, mask in WROTE.findall(log):
+        written[int(pattern), int(code)] = int(float(mask))
+    levels = {(int(pattern), int(code)): float(vdda) >= READ_LEVEL * float(vdd)
+              for pattern, code, vdda, vdd in READ.findall(log)}
+    states = {1: {}, 0: {}}
+    for pattern, code, mask, _, _ in HELD.findall(log):
+        key = int(pattern), int(code)
+        held = int(float(mask))
+        if key not in written or key not in levels:
+            raise MeasureError(f"pattern {key[0]} code {key[1]}: no read-back after the write or no read")
+        if not 0 <= held <= full or not 0 <= written[key] <= full:
+            raise MeasureError(f"pattern {key[0]} code {key[1]}: mask out of range")
+        states[key[0]][key[1]] = [
+            (bool(held >> column & 1) if written[key] >> column & 1 and levels[key] else None)
+            for column in range(columns)]
+    return states
