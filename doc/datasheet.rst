@@ -89,6 +89,16 @@ this datasheet, and the cases below show why.
        reversed while the cells decided (scratch review runs at ss_cold and ff_hot).
    * - After RET falls, RET stays low until RDY.
      - A re-entry 1 us after an exit took VDDA 62 mV under code 0 at ss_cold (scratch review runs).
+   * - RET stays high for at least 4 us.
+     - A retention of 0.8 to 1.4 us leaves the header's gate above threshold before the exit's
+       one-shot has armed, and RDY can then take 19 to 20 us at the slow corner (hand analysis).
+   * - PD is high while VDD rises and until the first clear, and CLR rises at least 0.5 us after PD.
+     - The ready and regulator latches power up undefined with PD low. A clear that starts with PD
+       switches the VDDA clamp on before the header has turned off (hand analysis).
+   * - Access inputs hold for at least 1 ns after CLK falls, and the first CLK rising edge comes at
+       least 20 ns after RDY rises.
+     - The input latches open as CLK falls. A cycle right after RDY opens a wordline onto bitlines
+       still at VSS and destroys that row's retention data (hand analysis).
 
 Layout
 ------

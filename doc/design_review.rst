@@ -10,6 +10,8 @@ benches' waveforms, and the rows X1 on from a review of the later changes to the
 The rows Z1 to Z7 come from a review of the mode control (PD, CLR, RET, the regulator's enable, the
 exit's one-shot and the entry latch) by a reviewer who had only the requirements and the netlists
 and worked pin sequences through them in scratch simulations without mismatch.
+The rows Z8 to Z12 come from a second review of the repairs and of the datasheet's sequencing
+rules, made by reading the netlists and by hand analysis only.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +178,8 @@ and worked pin sequences through them in scratch simulations without mismatch.
        (scratch runs, nominal figures unchanged). A kit transistor still costs 0.77 MB pruned to one
        bin, and the array alone holds 1.22 GB, so 1 GB a run cannot be reached with the whole array
        at transistor level in this simulator, and the macro's transient alone takes about 17 CPU
-       minutes.
+       minutes. Whole signoff run on a clean clone of commit 08303d2: 88 minutes on 8 cores and 587
+       CPU minutes, peak 2.71 GB a run.
    * - V7
      - Benches stood in for neighbours: a behavioural entry sink in the ramp bench and 6 pF to VDD
        for the header in the loop bench.
@@ -219,8 +222,10 @@ and worked pin sequences through them in scratch simulations without mismatch.
        the exit's pre-bias flipped the ready latch with SET low, and with 2 ns steps over that edge
        RDY came after 8.80 us at 1.749 V. The drv bench now holds the step near 2 ns while exit_n
        rises, and counts every RDY with VDDA under 90 % of VDD.
-     - Row drv_rdy_early (drv bench, every corner, 2 samples). Scratch runs: 0 at tt and sf_cold. A
-       related glitch after RDY's edge remains at ff_hot (pending row drv_rdy_glitch).
+     - Row drv_rdy_early (drv bench, every corner, 2 samples). Scratch runs: 0 at tt and sf_cold.
+       Whole signoff run on a clean clone of commit 08303d2 (extracted bitcells): 2 at tt sample 2
+       (the first ramp at 86 % of VDD, an exit at 0.30 V) and 1 at fs_hot sample 2, so the ready
+       latch still flips on long solver steps elsewhere; open, on the pending list.
    * - Z1
      - In power-down with any access pin high (the last address of a read-out is 15), the pin fed
        its input latch's transmission gate, whose PMOS sits in the gated periphery's well, and drove
@@ -229,7 +234,8 @@ and worked pin sequences through them in scratch simulations without mismatch.
      - The latch's input stage is a clocked inverter, so a pin reaches transistor gates only.
      - Row pd_leakage_pins (leakage bench with every access pin high, ff_hot). Scratch runs at
        ff_hot: 131.6 uA with all 12 pins high before the fix, under 1 fA after it, with pd_leakage
-       0.70 nA both times.
+       0.70 nA both times. Whole signoff run on a clean clone of commit 08303d2: under 1 fA and
+       0.70 nA.
    * - Z2
      - A power-up whose CLR falls before PD, or that has no clear, loses the header's pre-bias: VDDA
        dipped to -99 mV and -197 mV at ss_cold, and without a clear RDY took over 20 us.
@@ -280,5 +286,42 @@ and worked pin sequences through them in scratch simulations without mismatch.
      - The sources drive their own pin nodes through 1 kohm and 50 fF into the control block, and
        the bench's step is limited to 5 ns, because at 20 ns the ready latch flipped in one step and
        gave a false RDY at VDDA 0.27 V.
-     - Rows of the ramp bench. Scratch runs with every change: ramp_time 10.42 us at tt and 11.51 us
-       at ss_cold, retention_exit 10.86 us at ss_cold, rdy_level 97.3 to 97.6 %.
+     - Rows of the ramp bench. Whole signoff run on a clean clone of commit 08303d2: ramp_time 8.64
+       to 11.51 us, retention_exit 10.86 us at ss_cold, rdy_level and rdy_level_exit 96.5 to 97.6 %,
+       at most 0.7 mV above VDD.
+   * - Z8
+     - A retention of 0.8 to 1.4 us, after the repair of Z5, leaves the header's gate above
+       threshold before exit_arm has armed, so the exit waits 3.7 to 5.3 us for the gate to come
+       down and RDY takes about 19 to 20 us at the slow corner (hand analysis).
+     - Minor
+     - The datasheet requires RET high for at least 4 us. Arming on the header gate's level
+       instead of on time is not done.
+     - No run. The controller's bench, not built, must hold the rule.
+   * - Z9
+     - A clear whose CLR is already high as PD rises switches the 24/0.15 VDDA clamp on 2 to 4 ns
+       after PD while the header's gate is near VSS, for about 1 to 2 ns of crowbar and a gate kick
+       of about -1.6 V (hand analysis).
+     - Minor
+     - The datasheet requires CLR to rise at least 0.5 us after PD.
+     - No run.
+   * - Z10
+     - Inputs that change as CLK falls pass the transparent input latches while the last row's
+       wordline is still on, so a write can reach the wrong row (hand analysis). The new latch is
+       one stage faster than the old one.
+     - Minor
+     - The datasheet gives a hold of at least 1 ns after CLK falls. The macro's own benches change
+       inputs 8 ns before the rising edge.
+     - No run.
+   * - Z11
+     - A clock edge within about 8 ns of RDY opens a wordline onto bitlines still at VSS, because
+       the precharge release follows RDY through four slow inverters, and the row's retention data
+       is lost (hand analysis).
+     - Minor
+     - The datasheet requires the first CLK rising edge at least 20 ns after RDY.
+     - No run. The macro bench's first edge comes microseconds after RDY.
+   * - Z12
+     - With PD low while VDD rises, the ready and regulator latches power up undefined, and RDY can
+       release the bitline clamps during the cells' decision (hand analysis).
+     - Minor
+     - The datasheet requires PD high while VDD rises and until the first clear.
+     - No run.

@@ -33,7 +33,7 @@ DRV analysis are Python.
 ## Results
 
 The figures come from the whole `signoff run signoff/vetsel.toml` in `.ci/run` on a clean clone of
-commit 2d7e4dc, with the drawn and extracted array in every bench that holds it, unless the row says
+commit 08303d2, with the drawn and extracted array in every bench that holds it, unless the row says
 otherwise. The
 other blocks are schematics with junction areas. Rows still open are listed, with their reasons, in
 `signoff/pending`.
@@ -41,14 +41,14 @@ other blocks are schematics with junction areas. Rows still open are listed, wit
 | row | limit | corner | figure | source and run |
 |---|---|---|---|---|
 | main_tt, main_all | 0 errors | every corner, 2 samples (tt 3) | 0 in all 11 runs | extracted array, macro bench |
-| uniformity | 40 to 60 % | tt, 3 samples | 48.8 to 55.9 % (the 45 to 55 % stretch is missed by one sample) | extracted array, macro bench |
-| energy | at most 200 pJ | tt, 3 samples | 140.0 to 140.5 pJ | extracted array, macro bench |
-| read_access | at most 5 ns | ss_cold, 3 samples | 3.11 to 3.16 ns | extracted array, read bench |
+| uniformity | 40 to 60 % | tt, 3 samples | not met: 56.6 to 60.2 % (60.16 % in sample 1), and the 45 to 55 % stretch is missed | extracted array, macro bench |
+| energy | at most 200 pJ | tt, 2 samples | 139.4 to 139.8 pJ | extracted array, macro bench |
+| read_access | at most 5 ns | ss_cold, 3 samples | 3.10 to 3.19 ns | extracted array, read bench |
 | read_snm | at least 120 mV | every corner, 10 samples | least 246.7 mV (sf_cold) | extracted bitcell, snm bench (the critical row's 16 cells), VDDA at 95 % of VDD |
 | retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | +5.07 mV (fs_hot), -3.29 mV (ff_hot) | schematic, retention bench |
 | loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | 65.5 deg (ff_hot), 17.1 dB (ss_cold) | extracted array as load, loop bench |
-| pd_leakage | at most 100 nA | ff_hot | 0.70 nA | extracted array, leakage bench |
-| drv_agreement | 1 step | every corner, 2 samples | not met: 6 of 10 runs void on an early RDY (design review Y1), 9.1 to 12.6 steps in the others | extracted bitcells, drv bench |
+| pd_leakage | at most 100 nA | ff_hot | 0.70 nA with every access pin high | extracted array, leakage bench |
+| drv_agreement | 1 step | every corner, 2 samples | not met: 6.0 to 13.5 steps in 8 runs, 2 runs with a DRV left open; out of reach with a 20 us hold at tt and the cold corners | extracted bitcells, drv bench |
 | model_agreement, fhd_128, fhd_192 | | | not built | |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_slack_slow, ctrl_slack_fast | | | not built | |
 
@@ -56,16 +56,18 @@ The project's own rows, from the same run:
 
 | row | limit | figure |
 |---|---|---|
-| ramp_time | at most 16 us | 8.63 to 11.50 us |
-| ramp_vdda_min | at least -50 mV | -18.8 to -40.6 mV |
-| ramp_turnoff_max | at most 50 mV above VDD | 1.3 mV |
-| ramp_shape | at most 100 mV in 200 ns | 44.6 to 67.7 mV |
-| retention_exit | at most 16 us at ss_cold | 10.95 us |
-| rdy_level, rdy_level_exit | at least 90 % | 96.7 to 97.7 % |
-| retention_settle, retention_undershoot | 4 us, -8 mV | 2.64 to 3.43 us, at least +0.21 mV |
+| ramp_time | at most 16 us | 8.64 to 11.51 us |
+| ramp_vdda_min | at least -50 mV | -20.8 to -39.4 mV |
+| ramp_turnoff_max | at most 50 mV above VDD | 0.7 mV |
+| ramp_shape | at most 100 mV in 200 ns | 48.9 to 71.2 mV |
+| retention_exit | at most 16 us at ss_cold | 10.86 us |
+| rdy_level, rdy_level_exit | at least 90 % | 96.5 to 97.6 % |
+| retention_settle, retention_undershoot | 4 us, -8 mV | 2.66 to 3.44 us, at least +0.21 mV |
 | write_sf_cold, wordline_rise | writes, 0.6 ns | writes in every sample, 0.23 ns |
-| sense_split, sense_offset | at least 100 mV, sigma at most 15 mV | 1207 mV, 14.7 mV (30 samples at ss_cold) |
-| drv_timeouts | 0 | not met: 1 in sf_cold sample 1, 0 in the other nine decks, 6 runs void on the early RDY |
+| sense_split, sense_offset | at least 100 mV, sigma at most 15 mV | 1171 mV, 14.6 mV (30 samples at ss_cold) |
+| drv_timeouts | 0 | not met: 1 in fs_hot sample 2, 0 in the other nine decks, 2 runs gave no figure |
+| drv_rdy_early | 0 | not met: 2 at tt sample 2, 1 at fs_hot sample 2, 0 in the other seven decks |
+| pd_leakage_pins | at most 10 nA, every access pin high | under 1 fA (ff_hot) |
 
 The array (`signoff run signoff/array.toml`) passes DRC in KLayout and Magic, LVS and extraction, and
 its row array_read_snm gives 375.9 mV at worst (ss_cold, extracted, no mismatch). The bitcell is
