@@ -1,4 +1,4 @@
-* Gates sized on a kit bin edge (L of 0.25, 0.5, 1 or 2 um, W of 3 um) stay on this cell. ngspice puts a
+* Gates sized on one of the kit's bin edges stay on this cell. ngspice puts a
 * size passed as a parameter in the bin that ends at the edge and a literal size in the bin that starts
 * there, and the fixed-size cells are literal.
 .subckt nand3 a b c y vdd vss wn=1.26 wp=0.84 l=0.15

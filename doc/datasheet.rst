@@ -81,14 +81,14 @@ this datasheet, and the cases below show why.
      - Outside it
    * - Every power-up from power-down goes through a clear of at least 1 us, and CLR falls no
        earlier than PD.
-     - Without the clear's pre-bias the header starts from VDD. In scratch review runs VDDA dipped to
+     - Without the clear's pre-bias the header starts from VDD. In scratch review runs (schematic array, no mismatch) VDDA dipped to
        -99 mV (ss_cold) with CLR falling 20 ns before PD, and to -197 mV with no clear, and RDY then
        took over 20 us at ss_cold.
    * - RET is low in power-down and through the clear, and rises only with RDY high.
      - RET falling 20 ns after PD set the regulator's enable through the key ramp, so the ramp
-       reversed while the cells decided (scratch review runs at ss_cold and ff_hot).
+       reversed while the cells decided (scratch review runs at ss_cold and ff_hot, schematic array, no mismatch).
    * - After RET falls, RET stays low until RDY.
-     - A re-entry 1 us after an exit took VDDA 62 mV under code 0 at ss_cold (scratch review runs).
+     - A re-entry 1 us after an exit took VDDA 62 mV under code 0 at ss_cold (scratch run of the extracted array, no mismatch).
    * - RET stays high for at least 4 us.
      - A retention of 0.8 to 1.4 us leaves the header's gate above threshold before the exit's
        one-shot has armed, and RDY can then take 19 to 20 us at the slow corner (hand analysis).

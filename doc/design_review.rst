@@ -9,7 +9,8 @@ The rows V1 to V8 come from a review of the first transistor cut, made by readin
 benches' waveforms, and the rows X1 on from a review of the later changes to the retention entry.
 The rows Z1 to Z7 come from a review of the mode control (PD, CLR, RET, the regulator's enable, the
 exit's one-shot and the entry latch) by a reviewer who had only the requirements and the netlists
-and worked pin sequences through them in scratch simulations without mismatch.
+and worked pin sequences through them in scratch simulations of the schematic array without
+mismatch. The repairs' own before and after runs used the extracted array, also without mismatch.
 The rows Z8 to Z12 come from a second review of the repairs and of the datasheet's sequencing
 rules, made by reading the netlists and by hand analysis only.
 
