@@ -63,10 +63,12 @@ drv: cells gds
 	$(SIGNOFF) sim $(CONFIG) drv --corner $(CORNER) --samples 0
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
-CROSSING_BENCHES := ramp retention loop ret_entry periph sense snm read leakage drv
+# and the macro once at typical devices, 0 C and 1.98 V (design review T12)
+CROSSING_BENCHES := retention loop ret_entry periph sense snm read leakage drv
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_rc_high,ss_cold_rc_low
 crossings: cells gds
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml macro --corner tt_cold_hv --samples 1 --out build/crossings_macro
 
 clean:
 	rm -rf build

@@ -47,11 +47,11 @@ rwl15 low wl15 1k
 xbias vdd 0 ibias pd clr nbias bias
 xsup vdd 0 nbias pd clr hdr_on blclamp rdy vdda
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 array_supply
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 hdr_off array_supply
 xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdda 0 array
-xret vdd 0 vref nbias reg_on ret code0 code1 code2 code3 code4 vdda retention
+xret vdd 0 vref nbias reg_on ret code0 code1 code2 code3 code4 vdda hdr_off retention
 iload vdda 0 0
 
 * HELD STATE

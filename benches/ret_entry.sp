@@ -7,9 +7,10 @@ rref vrefs vref 200
 ibias vdd ibias {ibias}
 
 * PINS
-* Active with the array up, then RET rises at 0.5 us with PD and CLR low and CLK gated low
+* Active with the array up, then RET rises at 0.5 us with PD and CLR low and CLK gated low, and
+* falls again after 6 us of retention
 vlow low 0 0
-vret ret_pin 0 pwl(0 0 0.5u 0 0.502u {vdd})
+vret ret_pin 0 pwl(0 0 0.5u 0 0.502u {vdd} 6.5u {vdd} 6.502u 0)
 rret ret_pin ret 1k
 rpd low pd 1k
 rclr low clr 1k
@@ -46,8 +47,8 @@ xctl clk pd clr ret addr0 addr1 addr2 addr3 re we csel0 csel1 din0 din1 din2 din
 xbias vdd 0 ibias pd_s clr_s nbias bias
 xsup vdd 0 nbias pd_s clr_s hdr_on blclamp rdy vdda
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 array_supply
-xret vdd 0 vref nbias reg_on ret_s code0 code1 code2 code3 code4 vdda retention
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 hdr_off array_supply
+xret vdd 0 vref nbias reg_on ret_s code0 code1 code2 code3 code4 vdda hdr_off retention
 xdec a0 a1 a2 a3 wlen allon wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
 xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
@@ -75,40 +76,56 @@ xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 .ic v(xarr.xr15c0.q)=0 v(xarr.xr15c1.q)={vdd} v(xarr.xr15c2.q)=0 v(xarr.xr15c3.q)={vdd} v(xarr.xr15c4.q)=0 v(xarr.xr15c5.q)={vdd} v(xarr.xr15c6.q)=0 v(xarr.xr15c7.q)={vdd} v(xarr.xr15c8.q)=0 v(xarr.xr15c9.q)={vdd} v(xarr.xr15c10.q)=0 v(xarr.xr15c11.q)={vdd} v(xarr.xr15c12.q)=0 v(xarr.xr15c13.q)={vdd} v(xarr.xr15c14.q)=0 v(xarr.xr15c15.q)={vdd}
 
 * SETTLE AND UNDERSHOOT, WORST OF THE TWO CODES
-* The settle is the last time VDDA is more than 8 mV from the code, counted from RET at half VDD.
-* A run that never settles ends outside the band and reports its full length. t_reach_us is when
-* VDDA first reaches the entry comparator's tap, three codes up.
+* The settle is the last time before the exit that VDDA is more than 8 mV from the code, counted
+* from RET at half VDD. A run that never settles ends outside the band and reports the whole hold.
+* t_reach_us is when VDDA first reaches the entry comparator's tap, three codes up. The header's
+* turn-off overshoot is the highest VDDA above VDD in the hold.
+
+* EXIT AT CODE 0
+* Code 0 runs on past RET falling until RDY is up, or to 22 us after the exit. The exit time runs
+* from RET at half VDD to RDY's first rise after it, and an RDY that never rises reads as 1 s.
 .control
 set num_threads=1
 option method=gear
-save v(vdda) v(ret) v(xret.done_n)
-let vh = 0
+save v(vdda) v(ret) v(rdy) v(xret.done_n)
+let vddv = @vdd[dc]
 set settle_worst = 0
 set under_worst = 999
 set reach_worst = 0
-foreach code 0 31
+set over_worst = -999
+foreach code 31 0
   if $code = 31
-    alter vc0 dc = $&vh
-    alter vc1 dc = $&vh
-    alter vc2 dc = $&vh
-    alter vc3 dc = $&vh
-    alter vc4 dc = $&vh
+    alter vc0 dc = $&vddv
+    alter vc1 dc = $&vddv
+    alter vc2 dc = $&vddv
+    alter vc3 dc = $&vddv
+    alter vc4 dc = $&vddv
+    tran 2n 6.45u 0 10n
+  else
+    alter vc0 dc = 0
+    alter vc1 dc = 0
+    alter vc2 dc = 0
+    alter vc3 dc = 0
+    alter vc4 dc = 0
+    let rdy_up = 0.95*vddv
+    stop when time > 7u when v(rdy) > $&rdy_up
+    tran 2n 28.5u 0 10n
   end
-  tran 2n 7u 0 10n
-  let vh = vecmax(v(ret))
+  let vh = vddv
   let half = vh/2
   let ret_high = v(ret) gt half
   let t_ret = vecmin(time + 1*(1 - ret_high))
+  let t_fall = 6.45u
+  let held = (time gt t_ret) and (time lt t_fall)
   let target = 0.1 + 0.016*$code
   let err = v(vdda) - target
-  let outside = abs(err) gt 0.008
+  let outside = (abs(err) gt 0.008) and held
   let settle = (vecmax(time*outside) - t_ret)*1e6
-  let above_tap = v(xret.done_n) gt half
+  let above_tap = (v(xret.done_n) gt half) and held
   let reach = (vecmax(time*above_tap) - t_ret)*1e6
-  let after = time gt t_ret
-  let under = vecmin(err + 10*(1 - after))*1000
-  let final = err[length(err)-1]*1000
-  echo case code $code settle_us $&settle reach_us $&reach under_mv $&under final_mv $&final
+  let under = vecmin(err + 10*(1 - held))*1000
+  let over = vecmax(v(vdda) - 10*(1 - held) - vh)*1000
+  echo case code $code settle_us $&settle reach_us $&reach under_mv $&under over_mv $&over
   if settle > $settle_worst
     set settle_worst = $&settle
   end
@@ -118,10 +135,26 @@ foreach code 0 31
   if under < $under_worst
     set under_worst = $&under
   end
+  if over > $over_worst
+    set over_worst = $&over
+  end
 end
+let ret_low = (v(ret) lt half) and (time gt t_ret)
+let t_ret_fall = vecmin(time + 1*(1 - ret_low))
+let rdy_after = (v(rdy) gt half) and (time gt t_ret_fall)
+let t_exit_rdy = vecmin(time + 1*(1 - rdy_after))
+let t_exit = (t_exit_rdy - t_ret_fall)*1e6
+meas tran vdda_exit_rdy find v(vdda) when v(rdy)=$&half rise=1 td=$&t_ret_fall
+meas tran vdda_exit_low min v(vdda) from=$&t_ret_fall to=$&t_exit_rdy
+let exit_pct = 100*vdda_exit_rdy/vh
+let exit_under = (vdda_exit_low - 0.1)*1000
 echo t_settle_us = $settle_worst
 echo t_reach_us = $reach_worst
 echo vdda_under_mv = $under_worst
+echo vdda_over_mv = $over_worst
+echo t_exit_us = $&t_exit
+echo exit_rdy_vdda_pct = $&exit_pct
+echo exit_under_mv = $&exit_under
 quit
 .endc
 .end

@@ -24,9 +24,10 @@ rc3 c3 code3 1k
 rc4 c4 code4 1k
 rreg vdd reg_on 1k
 rret vdd ret 1k
+rhdr_off vdd hdr_off 1k
 
 * DUT AND LOAD
-xret vdd 0 vref nbias reg_on ret code0 code1 code2 code3 code4 vdda retention
+xret vdd 0 vref nbias reg_on ret code0 code1 code2 code3 code4 vdda hdr_off retention
 iload vdda 0 1u
 
 * HELD STATE

@@ -5,8 +5,9 @@ vdd vdd 0 {vdd}
 
 * CONTROLS
 * The precharge and sense enables come through inverters sized as the control block's drivers,
-* loaded with the other 15 columns' gates.
-vpre pre_s 0 pwl(0 0 1n 0 1.1n {vdd})
+* loaded with the other 15 columns' gates. Precharge is on from the start and released at 1 ns,
+* before the split, as in a read.
+vpre pre_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 vsae sae_s 0 pwl(0 {vdd} 2.5n {vdd} 2.6n 0)
 rpre pre_s pre_in 1k
 rsae sae_s sae_in 1k

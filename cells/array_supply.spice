@@ -1,6 +1,6 @@
 .subckt array_supply vdd vss nbias pd clr hdr_on blclamp rdy vdda
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 hdr_off
 
 * MODE DECODE
 * Every gate here stays powered in power-down. At l=0.15 a 0.84 um pfet leaks tens of nA at
@@ -70,8 +70,25 @@ xrelease_switch release_bias release release_mid vss sky130_fd_pr__nfet_01v8 w=0
 xrelease_sink release_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrelease_diode release_bias release_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrelease_park release_bias release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 6/2 against the 1/2 diode: about 1.5 uA into the gate, half the retention sink
+* 6/2 against the 1/2 diode: about 2.8 uA into the gate. The Miller capacitor passes about
+* 2.5 uA of it to VDDA, which the 5 uA retention sink outweighs.
 xrelease_out header_gate release_bias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* HEADER-OFF DETECTOR
+* hdr_off rises once the header gate is within a few tens of mV of VDD, where its swing and so
+* the kick through the Miller capacitor are over. The retention entry holds VDDA at the
+* comparator's tap until then. The sensing device's gate sits on the release diode, one Vsg
+* below VDD at 0.47 uA, and it carries the 0.05 uA sink only when the header gate is within
+* about n Vt ln 10 of VDD. Outside an entry the release diode is parked at VDD and the node is
+* reset.
+* same 1/2 as the release diode, source on the header gate
+xoff_sense off_sense release_bias header_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.42/8 mirror: about 0.05 uA
+xoff_sink off_sense nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_reset off_sense release_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_release release release_n vdd vss inv l=0.5
+xinv_off1 off_sense off_sense_n vdd vss inv l=0.5
+xinv_off2 off_sense_n hdr_off vdd vss inv l=0.5
 
 * VDDA CLAMP
 * The clamp comes on with PD but releases about 100 ns after PD falls, once the wordlines of

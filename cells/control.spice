@@ -100,7 +100,8 @@ xs3 s3n sel3 vddp vss inv_n42p84
 * The replica wordline runs through the same four gates as a decoded wordline (predecode NAND3, its
 * allon NAND2, row NAND2, driver) into the load of a row, and two cell-like stacks discharge a
 * replica bitline with the load of a real one. SAE fires when the replica crosses the detector's
-* threshold, when a real bitline has moved by about half as much.
+* threshold, near VDD/2. The real bitlines then split by about 1.2 V at ss_cold, far more than the
+* sense amplifier needs, so this timing costs read energy and access time but has wide margin.
 xrw1 wlen vddp vddp rw1 vddp vss nand3_n126p84
 xrw2 rw1 vddp rw2 vddp vss nand2_n84p84
 xrw3 rw2 vddp rw3 vddp vss nand2_n84p84

@@ -1,4 +1,4 @@
-.subckt retention vdd vss vref nbias reg_on ret code0 code1 code2 code3 code4 vdda
+.subckt retention vdd vss vref nbias reg_on ret code0 code1 code2 code3 code4 vdda hdr_off
 
 * REFERENCE STRING
 * Every segment is the same 9 kohm unit, 1.41 um wide for 1 mV at 3 sigma, so head and body
@@ -283,6 +283,9 @@ xrz1 rz1 gate vss sky130_fd_pr__res_high_po w=1.41 l=143
 
 * BLEEDER
 xnble vdda ret nbl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the bleeder still runs at 0.1 V
+* Half-size dummies on ret_n take back the channel charge that the bleeder and sink switches
+* dump on VDDA as RET falls. Without them VDDA fell 14 mV under code 0 within 2 ns of the exit.
+xnble_dummy vdda ret_n vdda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbl nbl nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA keeps the pass device in its working range at no load
 
 * ENTRY COMPARATOR
@@ -310,16 +313,11 @@ xia cmp above vdd vss inv_n42p84_l35
 xld above done_n done vdd vss nand2_n84p84_l35
 xldn ret done done_n vdd vss nand2_n84p84_l35
 
-* ENTRY TIMER
-* The header's slow turn-off kicks VDDA up through its Miller capacitor for about 2 us after RET,
-* so the loop holds VDDA at the comparator's tap until the timer runs out, and only then walks
-* down to the code. 0.2 uA discharges 0.35 pF through about VDD/2, 2 us at tt.
-xtmp tmr ret vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtms tmr ret tm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtmi tm1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA nominal, about 0.2 uA at the timer's low drain voltage
-xtmc tmr vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-xtmx tmr expired vdd vss inv_n42p84_l35
-xfin done expired fin_n vdd vss nand2_n84p84_l35
+* ENTRY HOLD
+* The header's slow turn-off kicks VDDA up through its Miller capacitor after RET rises, so the
+* loop holds VDDA at the comparator's tap until array_supply reports the header gate at VDD,
+* and only then walks down to the code.
+xfin done hdr_off fin_n vdd vss nand2_n84p84_l35
 xsk ret fin_n sinking_n vdd vss nand2_n84p84_l35
 xskb sinking_n sinking vdd vss inv_n42p84_l35
 xtie ret_n done tie vdd vss nor2_n42p168_l35
@@ -341,6 +339,7 @@ xnpb npb2 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.5
 * by e in about 0.3 us and the loop, now holding VDDA at that tap, follows it linearly. A step of
 * a few uA on VDDA's 1 to 2 pF would throw the loop out of its range.
 xnske vdda ret nsk1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, keeps the sink saturated down to 0.15 V
+xnske_dummy vdda ret_n vdda vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charge compensation, as for the bleeder
 xnsk nsk1 nsg vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA
 xnsgon nsg tie nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnsgoff nsg done ndis vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -406,3 +406,13 @@ A RET pulse of a few nanoseconds in active mode armed exit_arm, and the exit's o
 the fully on header's gate up to 1.15 V through the replica, so VDDA rose up to 200 mV above VDD at
 ff_hot. exit_arm is now charged by a 0.06 uA copy of the release current and arms only after about
 1 us of retention.
+
+Sense offset measured with precharge on
+---------------------------------------
+
+The sense bench's precharge source rose at 1 ns, so its inverter switched precharge on just before the
+bitline split and left it on through the sense enable. In a copy of the deck at ss_cold only 48 % of a
+100 mV split reached the latch, so the bench reported the latch offset scaled up by about two, plus
+the mismatch of precharge devices that are off in a real read: a sigma of 14.6 mV over 30 samples,
+against 15 mV. Precharge now starts on and is released at 1 ns, before the split, as in a read. The
+same 30 samples at ss_cold give a sigma of 7.01 mV (schematic column).
