@@ -119,8 +119,8 @@ xctl clk pd clr ret addr0 addr1 addr2 addr3 re we csel0 csel1 din0 din1 din2 din
 
 * SUPPLIES
 xbias vdd vss ibias pd_s clr_s nbias bias
-xsup vdd vss nbias pd_s clr_s hdr_on blclamp rdy vdda bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 array_supply
-xret vdd vss vref nbias reg_on ret_s code0 code1 code2 code3 code4 vdda retention
+xsup vdd vss nbias pd_s clr_s hdr_on blclamp rdy vdda bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 hdr_off array_supply
+xret vdd vss vref nbias reg_on ret_s code0 code1 code2 code3 code4 vdda hdr_off retention
 
 * ARRAY AND ROWS
 xdec a0 a1 a2 a3 wlen allon wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vss row_decoder
