@@ -8,16 +8,14 @@ from vetsel import skew  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
-TABLE_CELL = (8, 8)
-FORCE = 0.6                         # volts on the forced cells' low side
-FIRST_SPAN = 6e-3                   # test offsets either side of zero in the first transient
+CELL = (8, 8)                       # judged cell, and the one whose couplings are printed
+SPAN = 3.2e-3                       # balance searched from -SPAN to +SPAN
 RESOLUTION = 0.1e-3
-TRANSIENTS = 4
 PD_FALL = 1.5e-6
 READ_AFTER = 7e-6                   # VDDA near 1.15 V at tt, 2 us after cells 3 mV off balance decide
 
 
-DECK = """Cell skew: clear and power-up of the extracted array with an offset on each inner q pull-down
+DECK = """Cell skew: clear and power-up of the extracted array with one offset on every q pull-down
 
 .include "{header}"
 .include "{cells}"
@@ -78,21 +76,15 @@ def array_bounds(text):
     return start, end
 
 
-def transient(index, cells_text, tests, folder, header):
-    """{cell: q minus qb at the read} for one clear and ramp, with the given offsets on the test cells."""
+def transient(index, cells_text, offset, folder, header):
+    """{cell: q minus qb at the read} and VDDA at the read, for one clear and ramp."""
     cells = [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
     start, end = array_bounds(cells_text)
-    # Every offset is a DC source in series with a pull-down's gate, the same as lowering that
-    # device's threshold by the offset. A test cell gets it on the pull-down that drives q, so the
-    # offset that balances it is positive when the cell leans to 1.
-    # A forced cell has the pull-down of its low side lifted by FORCE, so that side holds at VSS
-    # through the clear's wordline kick and the whole ramp, and the cell sits in its final state
-    # while the test cells decide. Cells forced either way are mirror images.
-    high = {cell: FORCE for cell in cells if skew.role(*cell) is True}
-    low = {cell: FORCE for cell in cells if skew.role(*cell) is False}
-    array = skew.pulldown_offsets(cells_text[start:end], {**tests, **low})
-    array = skew.pulldown_offsets(array, high, side="qb")
+    # Every cell gets the same offset, a DC source in series with the gate of its q pull-down, the
+    # same as lowering that device's threshold by the offset. With no mismatch every inner cell is
+    # then alike, and the offset that balances them is positive when the cell leans to 1.
     netlist = folder / f"cells_{index}.spice"
+    array = skew.pulldown_offsets(cells_text[start:end], {cell: offset for cell in cells})
     netlist.write_text(cells_text[:start] + array + cells_text[end:])
 
     names = {cell: f"d_{cell[0]}_{cell[1]}" for cell in cells}
@@ -110,58 +102,18 @@ def transient(index, cells_text, tests, folder, header):
     if done.returncode or skew.spice_failed(text):
         sys.exit(f"cell_skew: transient {index} failed, see {log}")
     values = skew.states(text, ["vdda_read", *names.values()])
-    vdda = values["vdda_read"]
-
-    # the neighbours of the test cells must have decided as forced, or the test cells' surroundings are not symmetric
-    around = {(row + step_row, column + step_column) for row, column in tests
-              for step_row, step_column in ((1, 0), (-1, 0), (0, 1), (0, -1))}
-    wrong = [cell for cell in sorted(around)
-             if not (abs(values[names[cell]]) > 0.5 * vdda and (values[names[cell]] > 0) == skew.role(*cell))]
-    if wrong:
-        sys.exit(f"cell_skew: {len(wrong)} forced cells did not reach their state in transient {index}, first {wrong[0]}")
-    return {cell: values[names[cell]] for cell in tests}, vdda
+    return {cell: values[names[cell]] for cell in cells}, values["vdda_read"]
 
 
-def search(cells_text, folder, header):
-    """{arrangement: (low, high)} around the balance of the test cells in each neighbour arrangement."""
-    tests = [(row, column) for row in range(ROWS) for column in range(COLUMNS) if skew.role(row, column) == "test"]
-    groups = {name: [cell for cell in tests if skew.role(cell[0], cell[1] + 1) == high]
-              for name, high in (("right_high", True), ("left_high", False))}
-    spans = {name: (-FIRST_SPAN, FIRST_SPAN) for name in groups}
-    done = {}
-    for index in range(1, TRANSIENTS + 1):
-        offsets = {}
-        for name, cells in groups.items():
-            offsets.update(zip(cells, skew.spread(*spans[name], len(cells))))
-        split, vdda = transient(index, cells_text, offsets, folder, header)
-
-        for name, cells in groups.items():
-            low, high = spans[name]
-            decided = [(offsets[cell], split[cell] > 0) for cell in cells if abs(split[cell]) > 0.5 * vdda]
-            metastable = [offsets[cell] for cell in cells if abs(split[cell]) <= 0.5 * vdda]
-            ones = sum(state for _, state in decided)
-            print(f"transient {index}, {name}: offsets {low * 1e3:.4f} to {high * 1e3:.4f} mV, {ones} of {len(cells)} "
-                  f"test cells high, {len(metastable)} undecided, VDDA {vdda:.3f} V at the read")
-            if name in done:
-                continue
-            if not decided:
-                sys.exit(f"cell_skew: no {name} test cell decided in transient {index}")
-            width = high - low
-            if ones == len(decided):
-                spans[name] = (high, high + 10 * width)
-                continue
-            if ones == 0:
-                spans[name] = (low - 10 * width, low)
-                continue
-            low, high = skew.bracket(decided)
-            if any(not low <= offset <= high for offset in metastable):
-                sys.exit(f"cell_skew: an undecided {name} cell lies outside the bracket of the decided ones")
-            spans[name] = (low, high)
-            if high - low <= RESOLUTION * 1.001:
-                done[name] = (low, high)
-        if len(done) == len(groups):
-            return done
-    sys.exit(f"cell_skew: no bracket of {RESOLUTION * 1e3:.1f} mV in both arrangements after {TRANSIENTS} transients")
+def decide(index, cells_text, offset, folder, header):
+    """Whether the judged cell powered up high with this offset on every q pull-down."""
+    split, vdda = transient(index, cells_text, offset, folder, header)
+    if abs(split[CELL]) < 0.5 * vdda:
+        sys.exit(f"cell_skew: xr{CELL[0]}c{CELL[1]} undecided at VDDA {vdda:.3f} V in transient {index}")
+    inner = [split[(row, column)] > 0 for row in range(1, ROWS - 1) for column in range(1, COLUMNS - 1)]
+    print(f"transient {index}: offset {offset * 1e3:+.4f} mV, xr{CELL[0]}c{CELL[1]} "
+          f"{'high' if split[CELL] > 0 else 'low'}, {sum(inner)} of {len(inner)} inner cells high")
+    return split[CELL] > 0
 
 
 def main():
@@ -171,8 +123,8 @@ def main():
 
     # EXTRACTED BALANCE
     start, end = array_bounds(cells_text)
-    table = skew.balance(cells_text[start:end], *TABLE_CELL)
-    print(f"couplings of xr{TABLE_CELL[0]}c{TABLE_CELL[1]} (aF): group, q, qb")
+    table = skew.balance(cells_text[start:end], *CELL)
+    print(f"couplings of xr{CELL[0]}c{CELL[1]} (aF): group, q, qb")
     for name, q, qb in table:
         print(f"  {name}: {q * 1e18:.2f} {qb * 1e18:.2f}")
     by_group = {name: (q, qb) for name, q, qb in table}
@@ -182,15 +134,22 @@ def main():
     print(f"qb_vdda_af = {by_group['vdda'][1] * 1e18:.2f}")
     print(f"cap_imbalance_af = {max(abs(q - qb) for name, q, qb in table if name != 'total') * 1e18:.3f}")
 
-    # OFFSET SEARCH
-    # The balance moves with the arrangement of the decided neighbours, so the figure is the mean
-    # of the two arrangements, which occur equally often in a key.
-    brackets = search(cells_text, folder, header)
-    for name, (low, high) in brackets.items():
-        print(f"cell_skew_{name}_mv = {(low + high) / 2 * 1e3:.4f}")
-    print(f"cell_skew_bracket_mv = {max(high - low for low, high in brackets.values()) * 1e3:.4f}")
+    # BISECTION
+    low, high = -SPAN, SPAN
+    index = 0
+    while high - low > RESOLUTION * 1.001:
+        index += 1
+        middle = (low + high) / 2
+        low, high = skew.narrow(low, high, middle, decide(index, cells_text, middle, folder, header))
+
+    # A bracket on the edge of the span is confirmed at the edge itself.
+    for edge, state in ((SPAN, False), (-SPAN, True)):
+        if edge in (low, high) and decide(index + 1, cells_text, edge, folder, header) != state:
+            sys.exit(f"cell_skew: the balance lies beyond {edge * 1e3:+.1f} mV")
+
+    print(f"cell_skew_bracket_mv = {(high - low) * 1e3:.4f}")
     # positive when the cell leans to 1 (q high)
-    print(f"cell_skew_mv = {sum(low + high for low, high in brackets.values()) / 2 / len(brackets) * 1e3:.4f}")
+    print(f"cell_skew_mv = {(low + high) / 2 * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -57,17 +57,8 @@ def test_offset_on_the_q_pulldown_only():
     assert "X0 vss xr2c3_qb_offset xr2c3_q vss" in edited
     assert "X1 xr2c3_qb xr2c3_q vss vss" in edited
     assert "X2 bl3 wl2 xr2c3_q vss" in edited
-    source = lines.index("voffset_q_2_3 xr2c3_qb_offset xr2c3_qb dc 0.0015")
+    source = lines.index("voffset_2_3 xr2c3_qb_offset xr2c3_qb dc 0.0015")
     assert lines[source - 1].startswith("X0 ")
-
-
-def test_offset_on_the_qb_pulldown():
-    edited = skew.pulldown_offsets(NETLIST, {(2, 3): -0.04}, side="qb")
-    assert "X0 vss xr2c3_qb xr2c3_q vss" in edited
-    assert "X1 xr2c3_qb xr2c3_q_offset vss vss" in edited
-    assert "voffset_qb_2_3 xr2c3_q_offset xr2c3_q dc -0.04" in edited
-    with pytest.raises(ValueError):
-        skew.pulldown_offsets(NETLIST, {(2, 3): 0.001}, side="qq")
 
 
 def test_offset_needs_the_device():
@@ -75,28 +66,6 @@ def test_offset_needs_the_device():
         skew.pulldown_offsets(NETLIST, {(4, 4): 0.001})
     with pytest.raises(ValueError):
         skew.pulldown_offsets(NETLIST.replace("w=0.84 l=0.15\nX1", "w=0.42 l=0.15\nX1"), {(2, 3): 0.001})
-
-
-def test_bracket():
-    results = [(-0.002, True), (-0.001, True), (0.001, False), (0.002, False)]
-    assert skew.bracket(results) == (-0.001, 0.001)
-    assert skew.bracket(results[::-1]) == (-0.001, 0.001)
-    mixed = [(-0.001, True), (0.0, False), (0.0005, True), (0.001, False)]
-    assert skew.bracket(mixed) == (0.0, 0.0005)
-    assert skew.bracket(mixed[::-1]) == (0.0, 0.0005)
-
-
-def test_bracket_needs_both_states():
-    with pytest.raises(ValueError):
-        skew.bracket([(-0.001, True), (0.001, True)])
-    with pytest.raises(ValueError):
-        skew.bracket([])
-
-
-def test_spread():
-    assert skew.spread(-0.001, 0.001, 5) == pytest.approx([-0.001, -0.0005, 0.0, 0.0005, 0.001])
-    with pytest.raises(ValueError):
-        skew.spread(0.001, -0.001, 5)
 
 
 def test_states_and_failures():
@@ -109,17 +78,9 @@ def test_states_and_failures():
     assert not skew.spice_failed(log)
 
 
-def test_roles():
-    tests = [(row, column) for row in range(16) for column in range(16) if skew.role(row, column) == "test"]
-    assert len(tests) == 36
-    assert (2, 2) in tests and (12, 12) in tests and (14, 14) not in tests and (0, 2) not in tests
-    assert skew.role(2, 3) is True and skew.role(2, 5) is False
-    for row, column in tests:
-        assert skew.role(row + 1, column) != skew.role(row - 1, column)
-        assert skew.role(row, column + 1) != skew.role(row, column - 1)
-        assert "test" not in {skew.role(row + 1, column), skew.role(row, column - 1)}
-    for line in range(2, 13, 2):
-        for forced in ([skew.role(row, line) for row in range(16)], [skew.role(line, column) for column in range(16)]):
-            assert forced.count(True) == forced.count(False) > 0
+def test_narrow():
+    assert skew.narrow(-0.002, 0.002, 0.0, True) == (0.0, 0.002)
+    assert skew.narrow(-0.002, 0.002, 0.0, False) == (-0.002, 0.0)
+    assert skew.narrow(0.0, 0.001, 0.0005, True) == (0.0005, 0.001)
     with pytest.raises(ValueError):
-        skew.role(16, 0)
+        skew.narrow(0.0, 0.001, 0.002, True)

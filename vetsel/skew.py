@@ -1,4 +1,4 @@
-"""Systematic skew of the drawn cell: the coupling table of its storage nodes and the offset search."""
+"""Systematic skew of the drawn cell: the coupling table of its storage nodes and the offsets on its pull-downs."""
 import re
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -20,28 +20,6 @@ def farads(word):
 def node_names(row, column):
     """The storage nodes of cell (row, column) as the flat extracted array names them."""
     return f"xr{row}c{column}_q", f"xr{row}c{column}_qb"
-
-
-def role(row, column, rows=16, columns=16):
-    """"test" for a cell whose offset is searched, else the state (True for q high) that its own
-    large offset forces.
-
-    Test cells lie on even rows and columns, clear of the edge cells and their neighbours, so every
-    neighbour of a test cell is a forced cell, and the two neighbours on opposite sides of it are
-    forced to opposite states. Test cells fall into two arrangements, with the high neighbour on the
-    left or on the right, which alternate along a row. Every row and column of test cells holds as
-    many forced cells high as low: in trial runs, two extra forced cells one way in a column moved
-    its test cells' balance by tens of millivolts, and in a row by millivolts.
-    """
-    if not (0 <= row < rows and 0 <= column < columns):
-        raise ValueError(f"no cell ({row}, {column}) in a {rows} by {columns} array")
-    if row % 2 == 0 and column % 2 == 0 and 1 < row < rows - 2 and 1 < column < columns - 2:
-        return "test"
-    if row % 2:
-        return (row // 2) % 2 == 1
-    if column % 2:
-        return (column // 2) % 2 == 1
-    return (row >= rows - 2) != (column >= columns - 2)
 
 
 def couplings(netlist, q, qb):
@@ -97,20 +75,17 @@ def balance(netlist, row, column):
     return rows
 
 
-def pulldown_offsets(netlist, offsets, side="q"):
-    """The netlist with a DC source in series with the gate of the pull-down that drives q (or qb
-    for side "qb"), for each cell of {(row, column): volts}.
+def pulldown_offsets(netlist, offsets):
+    """The netlist with a DC source in series with the gate of the pull-down that drives q, for
+    each cell of {(row, column): volts}.
 
-    The source lifts the gate above the opposite node, which is the same as lowering that device's
-    threshold by the offset, so a positive offset pulls the driven node towards 0.
+    The source lifts the gate above qb, which is the same as lowering that device's threshold by
+    the offset, so a positive offset pulls q towards 0.
     """
-    if side not in ("q", "qb"):
-        raise ValueError(f"no side {side!r}")
     wanted = {}
     for (row, column), value in offsets.items():
         q, qb = node_names(row, column)
-        drain, gate = (q, qb) if side == "q" else (qb, q)
-        wanted[(drain, gate)] = (f"voffset_{side}_{row}_{column}", value)
+        wanted[(q, qb)] = (f"voffset_{row}_{column}", value)
     lines = netlist.split("\n")
     found = {}
     for index, line in enumerate(lines):
@@ -141,26 +116,15 @@ def spice_failed(log):
                           r"no such vector|failed!|unable to open", log))
 
 
-def bracket(results):
-    """(low, high) around the balancing offset from [(offset in volts, q high)].
+def narrow(low, high, middle, q_high):
+    """The half of (low, high) that holds the balance, after a run at offset middle.
 
-    In order, the last offset that left q high and the first that left it low. Where the two
-    overlap, the bracket is the mixed span between them, which shows cells that disturbed each other.
+    A cell left high by middle needs a larger offset on its q pull-down to balance, so the upper
+    half is kept.
     """
-    ones = [offset for offset, high in results if high]
-    zeros = [offset for offset, high in results if not high]
-    if not ones or not zeros:
-        raise ValueError("every cell powered up to " + ("1" if ones else "0") + ", so the offsets do not bracket the balance"
-                         if results else "no cell results")
-    return min(max(ones), min(zeros)), max(max(ones), min(zeros))
-
-
-def spread(low, high, count):
-    """count offsets evenly from low to high."""
-    if count < 2 or not high > low:
-        raise ValueError("need two or more offsets over a rising span")
-    step = (high - low) / (count - 1)
-    return [low + step * index for index in range(count)]
+    if not low < middle < high:
+        raise ValueError(f"{middle} does not lie inside ({low}, {high})")
+    return (middle, high) if q_high else (low, middle)
 
 
 def states(log, names):
