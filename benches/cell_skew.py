@@ -44,8 +44,8 @@ xctl 0 pd clr 0 0 0 0 0 0 0 0 0 0 0 0 0 rdy
 xbias vdd 0 ibias pd_s clr_s nbias bias
 xsup vdd 0 nbias pd_s clr_s hdr_on blclamp rdy vdda
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
-+ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 array_supply
-xret vdd 0 vref nbias reg_on ret_s 0 0 0 0 0 vdda retention
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 hdr_off array_supply
+xret vdd 0 vref nbias reg_on ret_s 0 0 0 0 0 vdda hdr_off retention
 xdec a0 a1 a2 a3 wlen allon wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 row_decoder
 xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

@@ -12,7 +12,10 @@ exit's one-shot and the entry latch) by a reviewer who had only the requirements
 and worked pin sequences through them in scratch simulations of the schematic array without
 mismatch. The repairs' own before and after runs used the extracted array, also without mismatch.
 The rows Z8 to Z12 come from a second review of the repairs and of the datasheet's sequencing
-rules, made by reading the netlists and by hand analysis only.
+rules, made by reading the netlists and by hand analysis only. The rows T1 to T13 come from a review
+of the whole run of commit 08303d2 with the extracted bitcell's netlist and review decks of the drv
+case, and U3 and U4 from a review of the plan's changes that followed. The row E1 was found while
+repairing them.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +85,8 @@ rules, made by reading the netlists and by hand analysis only.
      - The SNM target was a median against a 160-cell minimum.
      - Minor
      - Target: least lobe over 30 samples at fs_hot at least 130 mV.
-     - make snm-fs (not run yet).
+     - make snm-fs, outside CI, as recorded in the crossings note: least lobe 326.4 mV over 30
+       samples at fs_hot (schematic bitcell).
    * - R10
      - A write that matches the power-up state proves nothing.
      - Minor
@@ -208,10 +212,17 @@ rules, made by reading the netlists and by hand analysis only.
        of margin (3.65 us at ss, 1.98 V, 0 C, res and cap high; 3.83 us at ff, 1.98 V, 70 C, res and cap
        high in make crossings).
      - Minor
-     - Not fixed yet. The hold should end on the header itself (its gate near VDD) or the timer start
-       when VDDA reaches the tap, and ret_entry should run at those crossings with mismatch.
-     - Scratch runs of the ret_entry deck at those corners, outside the configuration; listed on the
-       pending list.
+     - The timer is gone. A detector in array_supply raises hdr_off once the header's gate is
+       within about n Vt ln 10 of VDD (a 1/2 PMOS with its gate on the release diode and its source
+       on the header's gate, against a 0.05 uA sink), and the entry holds VDDA at the tap until
+       both the entry latch and hdr_off are set. A detector that trips about 200 mV lower (8/0.5)
+       was tried in a scratch run and gained only 0.03 us.
+     - Rows retention_settle and retention_undershoot (ret_entry bench). Runs of this change,
+       extracted array, no mismatch: settle 3.29 us (tt), 3.30 us (ff_hot), 3.54 us (ss_cold),
+       3.85 us at ff_hot_rc_high and 3.94 us at ss, 1.98 V, 0 C, res and cap high (a scratch
+       corner). The hold now always outlasts the header's swing, but the margin at those two
+       crossings is 0.06 to 0.15 us, set by the gate's last rise after VDDA reaches the tap
+       (about 0.5 us) and the reference's decay to the code (about 0.8 us). It stays listed.
    * - Y1
      - In the drv bench with the solver held near 20 ns steps, RDY rose 0.45 to 0.49 us after RET
        fell with VDDA at 0.43 to 0.55 V in 2 of 57 retention exits at tt, and at 87 % of VDD in one
@@ -326,3 +337,55 @@ rules, made by reading the netlists and by hand analysis only.
      - Minor
      - The datasheet requires PD high while VDD rises and until the first clear.
      - No run.
+   * - T5
+     - Leftovers of earlier turns: the entry timer of X1, the re-entry of Z3, the drv bench never
+       run at the crossings, and the SNM check of R9 shown as not run although its run was recorded.
+     - Minor
+     - X1 as in its row. The datasheet requires RET low from an exit until RDY (Z3), which the
+       controller must keep. R9's row gives its run.
+     - X1 and R9 rows. Z3 stays on the pending list until the controller's bench asserts the rule.
+   * - T7
+     - The sense bench switched precharge on just before the split and left it on through SAE, so
+       only 48 % of a 100 mV split reached the latch at ss_cold and sense_offset read about twice
+       the latch offset.
+     - Serious
+     - Precharge starts on and is released at 1 ns, before the split, as in a read.
+     - Row sense_offset, 30 samples at ss_cold (schematic column, run of this change): sigma
+       7.01 mV, limit 15 mV. At the four crossings without mismatch the offset is -1 mV, the
+       sweep's 2 mV grid.
+   * - T9
+     - The ready detector trips a fixed n Vt ln 10 below VDD, not at 5 % of VDD.
+     - Minor
+     - The detector's comment and the datasheet give the trip as 35 to 60 mV below VDD, set by
+       temperature.
+     - Rows rdy_level and rdy_level_exit.
+   * - T10
+     - The replica's comment said that SAE fires when a real bitline has moved half as far as the
+       replica, but the split at SAE is 1171 mV at ss_cold.
+     - Minor
+     - The comment now says what the replica does. Loading it for a split of a few hundred
+       millivolts waits until the specification is built.
+     - Row sense_split. Listed as sense_timing on the pending list.
+   * - T11
+     - The header's turn-off mirror gives about 2.8 uA, not the 1.5 uA of its comment.
+     - Minor
+     - The comment gives the mirror's ratio and current. The entry was rerun at ff_hot and at the
+       crossings with the new hold of X1.
+     - Row retention_settle, ret_entry bench, as in X1.
+   * - U3
+     - signoff's -j takes every core by default, and eight macro runs fill 24 GB.
+     - Minor
+     - The Makefile bounds -j by memory (3.4 GB a job) as well as by cores, and CI runs signoff
+       through it.
+     - .ci/run calls make test.
+   * - E1
+     - Leaving retention at code 0, VDDA fell 14 mV under the code within 2 ns of RET falling, and
+       then about 15 mV again over the next 0.1 us, while the regulator was still on (ret_entry
+       bench, extracted array, no mismatch: -16.7 mV at ff_hot, -12.8 mV at tt, -7.8 mV at ss_cold).
+     - Serious
+     - The fast part is the channel charge of the bleeder and sink switches, dumped on VDDA as RET
+       falls. Half-size dummies on ret_n now take it back (scratch run at ff_hot: 94 mV for 1 ns,
+       then 98 mV). The slow part is the exit pre-bias pulling the header's gate down through the
+       Miller capacitor faster than the regulator follows, and it is not fixed. Holding the bleeder
+       on through the exit was tried and made it worse (52 mV).
+     - Row retention_exit_undershoot (ret_entry bench, at least -8 mV), on the pending list.
