@@ -5,7 +5,7 @@ CORNER ?= tt
 # a whole-macro run holds about 3 GB, so the parallel runs are bounded by memory as well as cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3400000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all keyread test pytest signoff cells gds snm-fs drv crossings clean
+.PHONY: all keyread test pytest signoff cells gds snm-fs drv crossings clear-order clean
 
 all: keyread
 
@@ -19,7 +19,7 @@ keyread: cells gds
 	if grep -q "runs failed\|not measured\|SIGNOFF ERROR" build/keyread.log || ! grep -q "^row " build/keyread.log; then \
 		echo "keyread: the simulation failed"; exit 1; \
 	fi; \
-	grep -h "^power-up row" build/signoff/vetsel.sim.macro/spec/macro/$(CORNER)_sample_1/run.log \
+	grep -h "^power-up row\|^read-back row" build/signoff/vetsel.sim.macro/spec/macro/$(CORNER)_sample_1/run.log \
 		|| { echo "keyread: no key in the run log"; exit 1; }; \
 	missed=$$(sed -n 's/^row \([^,]*\), missed.*/\1/p' build/keyread.log | tr '\n' ' '); \
 	if [ -n "$$missed" ]; then echo "keyread: rows missed: $$missed"; \
@@ -67,6 +67,11 @@ CROSSING_BENCHES := ramp retention loop ret_entry periph sense snm read leakage 
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_rc_high,ss_cold_rc_low
 crossings: cells gds
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 4 --out build/crossings
+
+# an entry to power-down with PD and CLR rising together, against the datasheet's order, at tt
+# outside CI: the crowbar through the header and the strong VDDA clamp, and the header gate's swing
+clear-order: cells gds
+	$(SIGNOFF) sim benches/cases.toml clear_order --corner tt --samples 0 --out build/clear_order
 
 clean:
 	rm -rf build

@@ -130,9 +130,9 @@ xblb14 blb14 blclamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xblb15 blb15 blclamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * READY DETECTOR
-* The sense device sits on VDDA with its gate one diode drop below VDD. With equal
-* reference and sense currents it trips when VDD - VDDA is near nVt ln(10) in subthreshold,
-* which follows 5 % of VDD over the corners to first order.
+* The sense device sits on VDDA with its gate one diode drop below VDD. It is ten times the
+* reference diode at an equal current, so in subthreshold it trips when VDD - VDDA is n Vt ln(10),
+* 35 to 60 mV below VDD set by temperature rather than by the supply.
 xref_diode sense_bias sense_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak, so the sense gate rises over about 0.1 us. A sharp step on this large gate made the
 * solver show a false 1 V dip of VDDA at ff_hot with a 20 ns step limit.

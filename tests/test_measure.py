@@ -104,6 +104,52 @@ def test_steepest_rise_rejects_a_window_outside_the_record():
         measure.steepest_rise(time, wave, 0, 12e-6, 200e-9)
 
 
+def test_first_crossing_after_takes_the_edge_after_start():
+    time, wave = ramp_wave()
+    assert measure.first_crossing_after(time, wave, 0.9, "rise", 0) == pytest.approx(2.5e-9, abs=1e-12)
+    assert measure.first_crossing_after(time, wave, 0.9, "fall", 0) == pytest.approx(6.5e-9, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.first_crossing_after(time, wave, 0.9, "rise", 3e-9)
+
+
+def ready_record(early_at, late_at):
+    # VDDA ramps 0 to 1.8 V over 0 to 10 us; RDY pulses for 4 ns at early_at and rises for good at
+    # late_at
+    time = np.linspace(0, 20e-6, 20001)
+    vdda = 1.8 * np.clip(time / 10e-6, 0, 1)
+    rdy = np.zeros_like(time)
+    rdy[(time >= early_at) & (time < early_at + 4e-9)] = 1.8
+    rdy[time >= late_at] = 1.8
+    return time, rdy, vdda
+
+
+def test_early_rises_counts_only_the_rise_under_the_level():
+    time, rdy, vdda = ready_record(0.16e-6, 10.5e-6)
+    assert measure.early_rises(time, rdy, vdda, 0.9, 0.9 * 1.8) == 1
+    # the same pulse at 9.8 us finds VDDA at 98 % of 1.8 V and does not count
+    time, rdy, vdda = ready_record(9.8e-6, 10.5e-6)
+    assert measure.early_rises(time, rdy, vdda, 0.9, 0.9 * 1.8) == 0
+
+
+def test_early_rises_counts_each_pulse_and_ignores_falls():
+    time, rdy, vdda = ready_record(1e-6, 10.5e-6)
+    rdy[(time >= 2e-6) & (time < 2.004e-6)] = 1.8
+    assert measure.early_rises(time, rdy, vdda, 0.9, 0.9 * 1.8) == 2
+    assert measure.early_rises(time, 1.8 - rdy, vdda, 0.9, 0.9 * 1.8) == 2
+    assert measure.early_rises(time, rdy, np.full_like(time, 1.8), 0.9, 0.9 * 1.8) == 0
+
+
+def test_early_rises_rejects_garbled_input():
+    time, rdy, vdda = ready_record(1e-6, 10.5e-6)
+    with pytest.raises(MeasureError):
+        measure.early_rises(time, rdy, vdda[:-1], 0.9, 1.62)
+    vdda[5] = np.nan
+    with pytest.raises(MeasureError):
+        measure.early_rises(time, rdy, vdda, 0.9, 1.62)
+    with pytest.raises(MeasureError):
+        measure.early_rises(time[::-1], rdy, vdda, 0.9, 1.62)
+
+
 def test_settle_time_of_a_step_response():
     time = np.linspace(0, 10e-6, 10001)
     wave = 0.5 + 0.1 * np.exp(-time / 1e-6)

@@ -128,6 +128,18 @@ def steepest_rise(time, wave, start, end, window):
     return float(np.max(np.interp(edges + window, time, wave) - np.interp(edges, time, wave)))
 
 
+def early_rises(time, ready, supply, ready_level, supply_level):
+    """Rises of ready through ready_level while supply, at the crossing, is under supply_level."""
+    time, ready = _record(time, ready)
+    if np.asarray(supply).shape != time.shape:
+        raise MeasureError("ready and supply must be equal arrays")
+    time, supply = _record(time, supply)
+    if not np.all(np.isfinite(ready)) or not np.all(np.isfinite(supply)):
+        raise MeasureError("values that are not finite")
+    rises = crossings(time, ready, ready_level, "rise")
+    return int(np.count_nonzero(np.interp(rises, time, supply) < supply_level))
+
+
 def settle_time(time, wave, target, tolerance, start=0.0):
     """Time from start until wave stays within tolerance of target to the end of the record."""
     time = np.asarray(time, dtype=float)
