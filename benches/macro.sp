@@ -101,9 +101,10 @@ let wave[11] = 0
 alter @vclr[pwl] = wave
 
 * STEPS AT PD FALLING
-* The step is held to 1 ns for 0.5 us after PD falls. In one step of 2.2 ns across the release of
-* the VDDA clamp the solver took the ready latch to mid-rail with its set input low, and RDY stood
-* at 1.93 V for 4 ns (tt models, 0 C, 1.98 V). Steps of 1 ns or 0.1 ns there left RDY below 1 mV.
+* Breakpoints every 1 ns for 0.5 us after PD falls keep the step under 1 ns. In one step of 2.2 ns
+* across the release of the VDDA clamp the solver took the ready latch to mid-rail with its set
+* input low, and RDY stood at 1.93 V for 4 ns (tt models, 0 C, 1.98 V). With breakpoints every
+* 1 ns or 0.1 ns there, RDY stayed below 1 mV.
 let fine_step = 1n
 let fine_count = 500
 let marks = 0 * vector(2 * fine_count + 2)
