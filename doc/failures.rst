@@ -416,3 +416,78 @@ bitline split and left it on through the sense enable. In a copy of the deck at 
 the mismatch of precharge devices that are off in a real read: a sigma of 14.6 mV over 30 samples,
 against 15 mV. Precharge now starts on and is released at 1 ns, before the split, as in a read. The
 same 30 samples at ss_cold give a sigma of 7.01 mV (schematic column).
+
+Drawn bitcell not balanced net by net
+-------------------------------------
+
+The mirrored cell with a twisted cross-coupling gave q 276 aF and qb 247 aF to VDDA inside the
+extracted array, 86 against 68 aF to its own bitline and 21 against 9 aF to the other one, and
+uniformity at tt was 56.6 to 60.2 %. The twist balanced a sum of couplings, not each net. The cell is
+now drawn as one half and its image turned 180 degrees about the cell's centre, and the extracted
+couplings of an inner cell agree net by net to 0.2 aF. The old macro bench at tt (three samples,
+extracted array of the redrawn cell) then gave 47.3 to 51.2 %.
+
+Lone bitcell joined to VSS only through the substrate
+-----------------------------------------------------
+
+In the first redraw the VSS rails at the cell's top and bottom edges met only through the taps, so
+LVS of the lone bitcell found a device reaching its net only through the substrate. A metal 2 strap
+through the cell's centre now joins the two rails.
+
+Neighbours held by offsets disturbed the skew search
+----------------------------------------------------
+
+The first cell_skew bench tested a different offset on each of many inner cells in one transient.
+The balance it found moved by millivolts to tens of millivolts with the states of other cells in the
+same row and column, although the extracted coupling was symmetric, so it did not converge. The
+bench now gives every cell the same offset and bisects on one inner cell, which costs six
+transients.
+
+Early RDY at the start of a key ramp
+------------------------------------
+
+In the macro bench at the tt models, 0 C and 1.98 V, RDY showed 1.93 V for 4 ns, 0.16 us after PD
+fell, with PRE_N and BLCLAMP following it. A replay of the old deck showed the solver crossing the
+release of the weak VDDA clamp in one 2.2 ns step, in which it put the ready latch at mid-rail while
+its set input stayed under 7 mV. The same deck with breakpoints every 1 ns or 0.1 ns kept RDY under
+1 mV. The macro bench now places breakpoints every 1 ns for 0.5 us after PD falls, and the row
+macro_rdy_early counts RDY rises under 90 % of VDD over the whole run. The circuit is unchanged.
+
+Whole-macro operating point too slow for the macro bench
+--------------------------------------------------------
+
+An operating point of the active macro took 101 s of gmin stepping, and a first clear and ramp had
+cost about 4.5 CPU minutes. The macro bench now starts from initial conditions of an active array
+(header on, VDDA and the periphery at VDD, ready latch set, cells holding a checkerboard) with uic.
+The active start leaves VDDA 27 mV above VDD as PD rises, which costs a fraction of a pJ in the
+energy window.
+
+VDDA read at RDY above VDD
+--------------------------
+
+The macro bench first read VDDA where RDY crossed half of VDD and gave 100.1 % of VDD, because the
+precharge that RDY releases kicks VDDA up within about 4 ns. VDDA is now read where RDY passes 10 %
+of VDD.
+
+Entry timer ending before the header's turn-off
+-----------------------------------------------
+
+The retention entry held VDDA at the comparator's tap for a fixed 2 us, which at ff_hot and at the
+1.98 V, 0 C crossings ran out before the header's gate had finished its swing, so the settle tracked
+the timer. The hold now ends on hdr_off, raised by a detector once the header's gate is within about
+n Vt ln 10 of VDD. A run at ss, 1.98 V, 0 C with resistors and capacitors high showed where the entry
+time goes: VDDA reaches the tap at about 2.5 us after RET, the gate's last rise then takes about
+0.5 us, and the reference's decay to the code about 0.8 us. A detector that trips 200 mV lower
+gained only 0.03 us, so the simpler one stays.
+
+VDDA under the code when leaving retention
+------------------------------------------
+
+The ret_entry bench's new exit phase showed VDDA 7.8 to 16.7 mV under code 0 after RET fell (ss_cold
+to ff_hot, extracted array, no mismatch). A scratch replay at ff_hot showed two parts. Within 2 ns
+VDDA fell 14 mV, which is the channel charge of the bleeder and sink switches as their gates fall
+with RET, and half-size dummies on ret_n now take it back. Over the next 0.1 us the exit pre-bias
+pulls the header's gate down through the Miller capacitor faster than the regulator follows, and
+VDDA still reaches 15.5 mV under the code at ff_hot. Moving the bleeder's and sink's switches to
+reg_on was tried first, and VDDA then fell to 52 mV, because the bleeder stayed on against the
+pre-bias. The slow part is not fixed.
