@@ -5,7 +5,7 @@ CORNER ?= tt
 # a whole-macro run holds about 3 GB, so the parallel runs are bounded by memory as well as cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3400000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all keyread test pytest signoff cells gds snm-fs drv crossings clean
+.PHONY: all keyread test pytest signoff cells gds snm-fs drv drv-hold crossings clean
 
 all: keyread
 
@@ -61,6 +61,18 @@ snm-fs: cells gds
 # DRV of the critical row against its butterflies, one run at the chosen corner
 drv: cells gds
 	$(SIGNOFF) sim $(CONFIG) drv --corner $(CORNER) --samples 0
+
+# transient DRV against the butterflies at four holds, tt and ss_cold, outside CI; the least hold that
+# agrees within one step at tt is the production hold
+DRV_HOLDS := 2e-5,2e-4,2e-3,2e-2
+DRV_SAMPLES ?= 0
+drv-hold: cells gds
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) drv --corner tt,ss_cold --samples $(DRV_SAMPLES) --at hold=$(DRV_HOLDS) -j 2 \
+		--out build/drv_hold > build/drv_hold.log 2>&1; status=$$?; cat build/drv_hold.log; \
+	echo "corner and run, hold, largest |DRV(transient) - DRV(butterfly)| in steps"; \
+	grep -h "^hold \|^err_steps\|^drv " build/drv_hold.log || true; \
+	exit $$status
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := ramp retention loop ret_entry periph sense snm read leakage drv

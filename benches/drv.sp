@@ -90,35 +90,46 @@ rqb14 xm.xarr.xr15c14.qb sw 1e15
 rq15 xm.xarr.xr15c15.q sw 1e15
 rqb15 xm.xarr.xr15c15.qb sw 1e15
 
-* SOLVER PACE
-* Bench elements that only read nodes of the macro. A big step while VDDA ramps or an event of
-* the exit lets Newton settle cells on their metastable points, which are solutions too, and
-* they then load VDDA for good, so the pace source swings 1 pF with a 200 ns period and the
-* truncation error holds the step near 20 ns: about 2 us after each RET edge, about 0.5 us after
-* each RDY edge, and on a ramp with RDY low while VDDA is under 35 % (the cells decide) or over
-* 80 % of VDD (RDY's threshold). Elsewhere it is zero, and the hold takes 1 us steps.
-* The first ramp is paced all the way up, while FIRST is high. Its cells start from the clear
-* with both nodes low, and at sf_cold ten of them were still undecided at 35 % of VDD, took
-* 1 us steps there and stayed parked between their states, which held VDDA at 94.6 % of VDD
-* and RDY low past the deadline.
+* STEP CONTROL
+* Bench elements that only read nodes of the macro. Each pace source swings 1 pF with a sine, so
+* the truncation error holds the step near a tenth of its period while its condition holds. The
+* quiet part of a hold and the idle time after RDY have no pace and take the run's step limit.
+* slow, 100 ns: the entry, the exit ramp and the 2 us after each RET edge
+* ramp, 20 ns: the first ramp with RDY low, and the top of every ramp from 80 % of VDD. The first
+* ramp's cells start from the clear with both nodes low, and at sf_cold ten of them were still
+* undecided at 35 % of VDD, took 1 us steps there and held VDDA at 94.6 % of VDD.
+* latch, 5 ns: the exit's pre-bias (RET low until exit_n is up), the detector's sense node on its
+* way to the set inverter's trip, and SET moving
+* fine, 2 ns: the end of the pre-bias (exit_arm near the NAND's trip, exit_n rising) and the 90 ns
+* after RDY rises, which hold the bitline clamps' release and the precharge
+* With the ready latch unforced (ramp_n low, SET low) a step of 20 ns or more over a fast move of
+* VDDA let Newton settle the latch in its other state, and RDY rose 0.35 us after RET fell with
+* VDDA at 0.44 V. Each condition therefore starts before its edge.
+.param hold=20u
+vhold hold_time 0 dc {hold}
 vfirst first 0 dc 1
 bret_copy ret_copy 0 v = v(ret)
 rret_late ret_copy ret_late 1meg
 cret_late ret_late 0 1p
 brdy_copy rdy_copy 0 v = v(rdy)
-rrdy_late rdy_copy rdy_late 200k
+rrdy_late rdy_copy rdy_late 40k
 crdy_late rdy_late 0 1p
-bpace pace 0 v = ((abs(v(ret) - v(ret_late)) > {0.1 * vdd}) || (abs(v(rdy) - v(rdy_late)) > {0.1 * vdd})
-+ || (v(ret) < {0.5 * vdd} && v(rdy) < {0.5 * vdd}
-+ && (v(first) > 0.5 || v(xm.vdda) < {0.35 * vdd} || v(xm.vdda) > {0.8 * vdd})))
+bslow slow 0 v = ((abs(v(ret) - v(ret_late)) > {0.1 * vdd}) || (v(ret) < {0.5 * vdd} && v(rdy) < {0.5 * vdd}))
++ ? sin(6.2832 * time / 1u) : 0
+rslow slow slow_load 1
+cslow slow_load 0 1p
+bramp ramp 0 v = (v(ret) < {0.5 * vdd} && v(rdy) < {0.5 * vdd} && (v(first) > 0.5 || v(xm.vdda) > {0.8 * vdd}))
 + ? sin(6.2832 * time / 200n) : 0
-rpace pace pace_load 1
-cpace pace_load 0 1p
-* The exit's pre-bias ends when exit_arm runs down and exit_n rises. Over that edge a step of
-* 6 to 13 ns let Newton settle the ready latch in its other state, with SET low, and RDY rose
-* 0.4 to 0.5 us after RET fell with VDDA near the code. A second pace with a 20 ns period holds
-* the step near 2 ns while exit_n is on its way up, which is about 0.1 us an exit.
-bfine fine 0 v = (v(xm.hdr_on) > {0.5 * vdd} && v(xm.xsup.exit_n) > {0.002 * vdd} && v(xm.xsup.exit_n) < {0.95 * vdd})
+rramp ramp ramp_load 1
+cramp ramp_load 0 1p
+blatch latch 0 v = ((v(ret) < {0.5 * vdd} && v(xm.hdr_on) > {0.5 * vdd} && v(xm.xsup.exit_n) < {0.95 * vdd})
++ || (v(xm.xsup.detect) > {0.5 * vdd} && v(xm.xsup.sense) > {0.1 * vdd} && v(xm.xsup.sense) < {0.6 * vdd})
++ || (v(xm.xsup.set) > {0.05 * vdd} && v(xm.xsup.set) < {0.95 * vdd}))
++ ? sin(6.2832 * time / 50n) : 0
+rlatch latch latch_load 1
+clatch latch_load 0 1p
+bfine fine 0 v = ((v(xm.hdr_on) > {0.5 * vdd} && v(xm.xsup.exit_arm) < {0.55 * vdd} && v(xm.xsup.exit_n) < {0.95 * vdd})
++ || v(rdy) - v(rdy_late) > {0.1 * vdd})
 + ? sin(6.2832 * time / 20n) : 0
 rfine fine fine_load 1
 cfine fine_load 0 1p
@@ -126,6 +137,8 @@ cfine fine_load 0 1p
 .control
 set num_threads=1
 option klu
+* a low node near its DRV charges on 0.1 to 3 pA
+option abstol=1e-14
 * Every node gets 1e14 ohm to ground. Without it KLU finds the unpowered macro singular, the
 * operating points fall back to a pseudo-transient one, and the transient after that crawls.
 option rshunt=1e14
@@ -135,6 +148,7 @@ let vddv = @vdd[dc]
 let vrefv = @vvref[dc]
 let ibiasv = @iib[dc]
 let half = vddv / 2
+let holdv = @vhold[dc]
 
 * BUTTERFLIES
 * HSPICE compatibility, which the kit's models are read with, runs a full operating point at
@@ -201,9 +215,9 @@ alter vaddr0 dc = $&vddv
 alter vaddr1 dc = $&vddv
 alter vaddr2 dc = $&vddv
 alter vaddr3 dc = $&vddv
-shell python3 $ROOT/benches/drv_codes.py $&vddv
+shell python3 $ROOT/benches/drv_codes.py $&vddv $&holdv
 source drv_run.cmd
-wrdata drv_q.txt v(xm.vdda) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
+wrdata drv_q.txt v(xm.vdda) v(rdy) v(xm.xarr.xr15c0.q) v(xm.xarr.xr15c1.q) v(xm.xarr.xr15c2.q) v(xm.xarr.xr15c3.q) v(xm.xarr.xr15c4.q) v(xm.xarr.xr15c5.q) v(xm.xarr.xr15c6.q) v(xm.xarr.xr15c7.q) v(xm.xarr.xr15c8.q) v(xm.xarr.xr15c9.q) v(xm.xarr.xr15c10.q) v(xm.xarr.xr15c11.q) v(xm.xarr.xr15c12.q) v(xm.xarr.xr15c13.q) v(xm.xarr.xr15c14.q) v(xm.xarr.xr15c15.q)
 quit
 .endc
 .end

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from vetsel.drv import MAX_STEP, PD_FALL, TIMEOUT, butterfly_drv, pwl_lines, schedule, stepped_codes  # noqa: E402
+from vetsel.drv import PD_FALL, TIMEOUT, butterfly_drv, max_step, pwl_lines, schedule, stepped_codes  # noqa: E402
 from vetsel.measure import MeasureError, read_table  # noqa: E402
 
 forced_q = read_table("bf_q.txt")
@@ -37,12 +37,12 @@ with open("drv_butterfly.txt", "w") as table:
 # samples the row at a fixed time after it. The post judges a cell only at codes where its write
 # took and the read found VDDA up.
 codes = {1: stepped_codes([drv[0] for drv in drvs]), 0: stepped_codes([drv[1] for drv in drvs])}
-if len(sys.argv) != 2:
-    raise MeasureError("drv_codes: give VDD as the one argument")
-vdd = float(sys.argv[1])
-waves, first_check, samples = schedule(codes, vdd)
+if len(sys.argv) != 3:
+    raise MeasureError("drv_codes: give VDD and the hold as the arguments")
+vdd, hold = float(sys.argv[1]), float(sys.argv[2])
+waves, first_check, samples = schedule(codes, vdd, hold)
 columns = range(16)
-lines = ["*ng_script", f'echo "stepped codes pattern 1: {" ".join(map(str, codes[1]))}"',
+lines = ["*ng_script", f'echo "hold {hold:.6g}"', f'echo "stepped codes pattern 1: {" ".join(map(str, codes[1]))}"',
          f'echo "stepped codes pattern 0: {" ".join(map(str, codes[0]))}"']
 for name, wave in waves.items():
     lines += pwl_lines(name, wave)
@@ -65,7 +65,7 @@ def row_mask(pattern):
 
 
 t_stop = samples[-1][5] + 100e-9
-lines += ["let timeouts = 0", "stop when time > 100n", f"tran 10n {t_stop:.12g} 0 {MAX_STEP:.12g}", "alter rvddp 1e15"]
+lines += ["let timeouts = 0", "stop when time > 100n", f"tran 10n {t_stop:.12g} 0 {max_step(hold):.12g}", "alter rvddp 1e15"]
 lines += wait("first ramp", PD_FALL, first_check - 100e-9)
 lines += ["alter vfirst dc = 0"]
 for pattern, code, written, hold, restore, sample in samples:

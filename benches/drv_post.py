@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from vetsel.drv import HELD, bracketed, early_rdys, error_steps, rdy_waits, row_states, transient_drv  # noqa: E402
+from vetsel.drv import HELD, bracketed, early_rdys, rdy_dips, error_steps, rdy_waits, row_states, transient_drv  # noqa: E402
 from vetsel.measure import MeasureError, crossings, read_table  # noqa: E402
 from vetsel.production import tester_code  # noqa: E402
 
@@ -12,7 +12,10 @@ log = (run / "run.log").read_text()
 
 # WAITS FOR RDY
 waits = rdy_waits(log)
-print(f"rdy_early = {early_rdys(log)}")
+waves = read_table(run / "drv_q.txt")
+time, vdda = waves["time"], waves["v(xm.vdda)"]
+print(f"rdy_early = {early_rdys(log, time, waves['v(rdy)'], vdda)}")
+print(f"rdy_dip_mv = {rdy_dips(time, waves['v(rdy)'], vdda, waits[0][3]):.1f}")
 exits = [delay for _, delay, _, _ in waits[1:] if delay is not None]
 if exits:
     print(f"rdy_exit_max_us = {1e6 * max(exits):.3f}")
@@ -27,8 +30,6 @@ states = row_states(log)
 windows = {1: {}, 0: {}}
 for pattern, code, _, hold, restore in HELD.findall(log):
     windows[int(pattern)][int(code)] = (float(hold), float(restore))
-waves = read_table(run / "drv_q.txt")
-time, vdda = waves["time"], waves["v(xm.vdda)"]
 
 worst = 0.0
 flips = {1: [], 2: []}

@@ -166,7 +166,7 @@ def test_pwl_lines_fill_a_vector_one_element_a_line():
     wave = drv.Wave(0.0)
     wave.step(1e-6, 1.8)
     assert drv.pwl_lines("vret", wave) == ["let wave = vector(6)", "let wave[0] = 0", "let wave[1] = 0",
-                                           "let wave[2] = 1e-06", "let wave[3] = 0", "let wave[4] = 1.0001e-06",
+                                           "let wave[2] = 1e-06", "let wave[3] = 0", "let wave[4] = 1.0005e-06",
                                            "let wave[5] = 1.8", "alter @vret[pwl] = wave"]
 
 
@@ -208,21 +208,64 @@ def test_rdy_waits_reject_missing_waits():
         drv.rdy_waits(log.replace("rdy first ramp", "rdy first rump"))
 
 
-def test_early_rdys_count_rdy_with_vdda_low():
+def rdy_wave(rises):
+    """RDY low, then a 50 ns pulse at each (time, vdda) of rises; VDDA at 1.8 V elsewhere."""
+    time = [0.0]
+    rdy = [0.0]
+    vdda = [1.8]
+    for start, level in rises:
+        time += [start - 1e-9, start, start + 1e-9, start + 50e-9, start + 51e-9]
+        rdy += [0.0, 0.9, 1.8, 1.8, 0.0]
+        vdda += [level] * 5
+    time.append(time[-1] + 1e-6)
+    rdy.append(0.0)
+    vdda.append(1.8)
+    return np.array(time), np.array(rdy), np.array(vdda)
+
+
+def test_rdy_rises_count_rises_with_vdda_low():
     # 0.62 V lies far under the detector's trip near 95 % of VDD, 1.63 V (90.6 %) just over 90 %
-    exits = (("1", "5", "after 4.4e-07 vdda 0.62", "1.8"), ("1", "4", "after 8.2e-06 vdda 1.77", "1.8"),
-             ("0", "5", "after 9.1e-06 vdda 1.63", "1.8"), ("0", "4", "time-out", "1.8"))
-    assert drv.early_rdys(wait_log(exits=exits)) == 1
-    assert drv.early_rdys(wait_log(exits=exits[::-1])) == 1
-    assert drv.early_rdys(wait_log(first="after 4.4e-07 vdda 0.9", exits=exits)) == 2
-    assert drv.early_rdys(wait_log(exits=exits[1:])) == 0
+    rises = [(1e-6, 0.62), (2e-6, 1.77), (3e-6, 1.63), (4e-6, 1.55)]
+    assert drv.rdy_rises(*rdy_wave(rises), 1.8) == 2
+    assert drv.rdy_rises(*rdy_wave(rises[::-1][:1] + rises[:3]), 1.8) == 2
+    assert drv.rdy_rises(*rdy_wave(rises[1:3]), 1.8) == 0
+    # a pulse of one time point still counts
+    time, rdy, vdda = np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 1.8, 0.0]), np.array([0.3, 0.3, 0.3])
+    assert drv.rdy_rises(time, rdy, vdda, 1.8) == 1
+    # a falling RDY is not a rise
+    assert drv.rdy_rises(time[1:], rdy[1:], vdda[1:], 1.8) == 0
 
 
-def test_early_rdys_count_rdy_high_in_the_hold():
-    log = wait_log()
-    assert drv.early_rdys(log + "pattern 1 code 5: RDY high in the hold\n") == 1
+def test_rdy_rises_reject_garbled_waves():
+    time, rdy, vdda = rdy_wave([(1e-6, 0.62)])
     with pytest.raises(MeasureError):
-        drv.early_rdys("pattern 1 code 5: RDY high in the hold\n")
+        drv.rdy_rises(time, rdy, vdda[:-1], 1.8)
+    with pytest.raises(MeasureError):
+        drv.rdy_rises(time, rdy, vdda, 0.0)
+    with pytest.raises(MeasureError):
+        drv.rdy_rises(time[:1], rdy[:1], vdda[:1], 1.8)
+
+
+def test_rdy_dips_take_the_largest_fall_after_a_rise():
+    time = np.array([0.0, 1e-6, 1.01e-6, 1.5e-6, 2e-6, 5e-6, 5.01e-6, 5.5e-6, 9e-6, 9.5e-6])
+    rdy = np.array([0.0, 0.0, 1.8, 1.8, 1.8, 0.0, 1.8, 1.8, 1.8, 1.8])
+    # 100 mV after the first rise, 240 mV after the second, and a later fall out of the window
+    vdda = np.array([1.7, 1.75, 1.75, 1.65, 1.78, 1.76, 1.76, 1.52, 1.78, 1.0])
+    assert drv.rdy_dips(time, rdy, vdda, 1.8) == pytest.approx(240.0, abs=1.0)
+    swapped = np.array([1.7, 1.75, 1.75, 1.51, 1.78, 1.76, 1.76, 1.66, 1.78, 1.0])
+    assert drv.rdy_dips(time, rdy, swapped, 1.8) == pytest.approx(240.0, abs=1.0)
+    assert drv.rdy_dips(time, np.zeros(time.size), vdda, 1.8) == 0.0
+    with pytest.raises(MeasureError):
+        drv.rdy_dips(time, rdy, vdda[:-1], 1.8)
+
+
+def test_early_rdys_add_rdy_high_in_the_hold():
+    log = wait_log()
+    waves = rdy_wave([(1e-6, 0.62), (2e-6, 1.77)])
+    assert drv.early_rdys(log, *waves) == 1
+    assert drv.early_rdys(log + "pattern 1 code 5: RDY high in the hold\n", *waves) == 2
+    with pytest.raises(MeasureError):
+        drv.early_rdys("pattern 1 code 5: RDY high in the hold\n", *waves)
 
 
 def row_log(wrote="65535", held="65535", read="1.8", pattern="1", code="5"):
@@ -269,9 +312,13 @@ def run_folder(tmp_path, early=False, unwritten=None):
     (tmp_path / "drv_butterfly.txt").write_text(
         "column drv1_mv drv0_mv\n" + "".join(f"{column} 150.0 90.0\n" for column in range(16)))
     quiet = "".join(f" {value}" for value in [1.8] * 16)
+    times = np.linspace(0, 4e-4, 41)
+    # RDY high but for one point, which has VDDA at 0.5 V in the early run
+    rdy = np.where(np.arange(times.size) == 20, 0.0, 1.8)
+    vdda = np.where((np.arange(times.size) == 21) & early, 0.5, 1.8)
     (tmp_path / "drv_q.txt").write_text(
-        " time v(xm.vdda)" + "".join(f" v(xm.xarr.xr15c{column}.q)" for column in range(16)) + "\n"
-        + "".join(f" {time:.3e} 1.8{quiet}\n" for time in np.linspace(0, 4e-4, 41)))
+        " time v(xm.vdda) v(rdy)" + "".join(f" v(xm.xarr.xr15c{column}.q)" for column in range(16)) + "\n"
+        + "".join(f" {time:.3e} {level} {ready}{quiet}\n" for time, level, ready in zip(times, vdda, rdy)))
     lines = ["rdy first ramp after 1.1e-05 vdda 1.76 vdd 1.8"]
     start = 2e-5
     for pattern, codes in ((1, [6, 5, 4, 3, 2]), (0, [3, 2, 1, 0])):
@@ -309,6 +356,7 @@ def test_post_prints_the_agreement(tmp_path):
     # every cell holds down to code 4 (164 mV) against a butterfly DRV1 of 150 mV
     assert found["err_steps"] == pytest.approx(14 / 16, abs=1e-3)
     assert found["rdy_early"] == 0
+    assert found["rdy_dip_mv"] == pytest.approx(0.0)
 
 
 def test_post_counts_an_early_rdy_and_still_prints_the_agreement(tmp_path):

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from vetsel.measure import MeasureError, retention_voltage
+from vetsel.measure import MeasureError, crossings, retention_voltage
 from vetsel.production import CODES, FLOOR_MV, STEP_MV, code_mv
 
 NEAREST = 8
@@ -137,23 +137,32 @@ def bracketed(codes, butterfly_mv):
 
 # TRANSIENT SCHEDULE
 
-EDGE = 100e-12
+EDGE = 500e-12
 CYCLE = 20e-9
-HOLD = 24e-6  # 4 us settle and the 20 us hold
+SETTLE = 4e-6  # RET high to the start of the hold
+HOLD = 20e-6
 RAMP_LIMIT = 16e-6  # the slowest ramp and retention exit that the project's rows allow
 RDY_WAIT = RAMP_LIMIT + 1e-6  # PD or RET low to the sample of the row
 TIMEOUT = RDY_WAIT - 100e-9  # PD or RET low to the end of the wait for RDY
 WRITE_CHECK = 4 * CYCLE + 8e-9  # start of the write to its read-back, after WE falls
 PD_FALL = 2.3e-6
-# The hold may take 1 us steps. The deck's pace source holds the step near 20 ns around every
-# RET and RDY edge and on the ramps, so this limit only applies where nothing moves.
-MAX_STEP = 1e-6
 PINS = ("vpd", "vclr", "vret", "vwe", "vclk", "vcsel0", "vcsel1", "vdin0", "vdin1", "vdin2", "vdin3",
         "vcode0", "vcode1", "vcode2", "vcode3", "vcode4")
 
 
+def max_step(hold):
+    """Step limit of the run: a tenth of the hold, and never under 1 us.
+
+    The deck's pace sources hold the step near 100 ns or less everywhere but in the quiet part of
+    the hold, so this limit only applies there.
+    """
+    if not hold > 0:
+        raise MeasureError(f"hold {hold} s is not a time")
+    return max(1e-6, hold / 10)
+
+
 class Wave:
-    """A pin as piecewise-linear corners, starting at a level and stepping with 100 ps edges."""
+    """A pin as piecewise-linear corners, starting at a level and stepping with EDGE-long edges."""
 
     def __init__(self, level):
         self.corners = [(0.0, level)]
@@ -166,16 +175,19 @@ class Wave:
             self.corners += [(time, last_level), (time + EDGE, level)]
 
 
-def schedule(codes, vdd):
+def schedule(codes, vdd, hold=HOLD):
     """Pin waves and sample windows of the drv transient.
 
     codes maps each pattern (1, then 0) to its stepped codes. The run is a clear, a first ramp, then
     for each pattern and code: four write cycles of row 15, a read-back of the row, RET high at the
-    code for HOLD, RET low, and a sample of the row RDY_WAIT later. Returns (waves, first_check,
-    samples), samples being (pattern, code, written, hold_start, restore, sample_time).
+    code for SETTLE and the hold, RET low, and a sample of the row RDY_WAIT later. Returns (waves,
+    first_check, samples), samples being (pattern, code, written, hold_start, restore, sample_time).
+    Pins that change together share their edge times, so each change is one breakpoint.
     """
     if sorted(codes) != [0, 1] or not all(codes.values()):
         raise MeasureError("both patterns need stepped codes")
+    if not hold > 0:
+        raise MeasureError(f"hold {hold} s is not a time")
     waves = {name: Wave(0.0) for name in PINS}
     waves["vpd"] = Wave(vdd)
     waves["vclr"].step(1.1e-6, vdd)
@@ -193,18 +205,18 @@ def schedule(codes, vdd):
             waves["vwe"].step(now, vdd)
             for group in range(4):
                 waves["vcsel0"].step(now + CYCLE * group, vdd * (group & 1))
-                waves["vcsel1"].step(now + CYCLE * group + EDGE, vdd * (group >> 1))
+                waves["vcsel1"].step(now + CYCLE * group, vdd * (group >> 1))
                 waves["vclk"].step(now + CYCLE * group + CYCLE / 2, vdd)
                 waves["vclk"].step(now + CYCLE * (group + 1) - EDGE, 0.0)
             # The code goes with WE's fall, so the two make one event for the solver.
             waves["vwe"].step(now + 4 * CYCLE + 5e-9, 0.0)
             for bit in range(5):
                 waves[f"vcode{bit}"].step(now + 4 * CYCLE + 5e-9, vdd * (code >> bit & 1))
-            hold = now + 4 * CYCLE + 30e-9
-            waves["vret"].step(hold, vdd)
-            restore = hold + HOLD
+            start = now + 4 * CYCLE + 30e-9
+            waves["vret"].step(start, vdd)
+            restore = start + SETTLE + hold
             waves["vret"].step(restore, 0.0)
-            samples.append((pattern, code, now + WRITE_CHECK, hold, restore, restore + RDY_WAIT))
+            samples.append((pattern, code, now + WRITE_CHECK, start, restore, restore + RDY_WAIT))
             now = restore + RDY_WAIT + 50e-9
     return waves, first_check, samples
 
@@ -252,12 +264,43 @@ def rdy_waits(log):
     return waits
 
 
-def early_rdys(log):
-    """RDY with VDDA low: waits that ended on RDY under RDY_LEVEL of VDD, and exits whose RDY was
-    already high at the end of the hold."""
+def rdy_rises(time, rdy, vdda, vdd, level=RDY_LEVEL):
+    """Rises of RDY through half VDD with VDDA under level x VDD at the crossing.
+
+    Every accepted time point of the run is in the waves, so a pulse that the solver took counts
+    however short it is.
+    """
+    time, rdy, vdda = (np.asarray(array, dtype=float) for array in (time, rdy, vdda))
+    if not vdd > 0:
+        raise MeasureError(f"VDD {vdd} V is not a supply")
+    if time.shape != rdy.shape or time.shape != vdda.shape:
+        raise MeasureError("RDY, VDDA and time must be equal arrays")
+    rises = crossings(time, rdy, vdd / 2, "rise")
+    return int(np.sum(np.interp(rises, time, vdda) < level * vdd))
+
+
+def rdy_dips(time, rdy, vdda, vdd, window=2e-6):
+    """Largest fall of VDDA in mV within window after each rise of RDY, against VDDA at the rise.
+
+    A glitch of the solver showed as a step of about 11 ns after RDY's edge in which VDDA fell by
+    70 to 240 mV. Returns 0 for a run without a rise.
+    """
+    time, rdy, vdda = (np.asarray(array, dtype=float) for array in (time, rdy, vdda))
+    if time.shape != rdy.shape or time.shape != vdda.shape:
+        raise MeasureError("RDY, VDDA and time must be equal arrays")
+    worst = 0.0
+    for rise in crossings(time, rdy, vdd / 2, "rise"):
+        after = (time >= rise) & (time <= rise + window)
+        if after.any():
+            worst = max(worst, float(np.interp(rise, time, vdda) - vdda[after].min()))
+    return 1e3 * worst
+
+
+def early_rdys(log, time, rdy, vdda):
+    """RDY with VDDA low: rises of RDY with VDDA under RDY_LEVEL of VDD, and exits whose RDY was
+    still high at the end of the hold."""
     waits = rdy_waits(log)
-    early = sum(1 for _, delay, vdda, vdd in waits if delay is not None and vdda < RDY_LEVEL * vdd)
-    return early + len(STUCK.findall(log))
+    return rdy_rises(time, rdy, vdda, waits[0][3]) + len(STUCK.findall(log))
 
 
 def row_states(log, columns=16):
