@@ -68,11 +68,16 @@ DRV_HOLDS := 2e-5,2e-4,2e-3,2e-2
 DRV_SAMPLES ?= 0
 drv-hold: cells gds
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) drv --corner tt,ss_cold --samples $(DRV_SAMPLES) --at hold=$(DRV_HOLDS) -j 2 \
-		--out build/drv_hold > build/drv_hold.log 2>&1; status=$$?; cat build/drv_hold.log; \
-	echo "corner and run, hold, largest |DRV(transient) - DRV(butterfly)| in steps"; \
-	grep -h "^hold \|^err_steps\|^drv " build/drv_hold.log || true; \
-	exit $$status
+	@$(SIGNOFF) sim $(CONFIG) drv --corner tt,ss_cold --samples $(DRV_SAMPLES) --at hold=$(DRV_HOLDS) -j 2 \
+		--out build/drv_hold > build/drv_hold.log 2>&1; status=$$?; \
+	printf "%-28s %10s %10s %8s\n" run hold_s err_steps rdy_early; \
+	for run in build/drv_hold/spec/drv/*/; do \
+		hold=$$(sed -n 's/^hold \([^ ]*\)$$/\1/p' $$run/run.log | head -n 1); \
+		steps=$$(sed -n 's/^err_steps = //p' $$run/post.log 2>/dev/null); \
+		early=$$(sed -n 's/^rdy_early = //p' $$run/post.log 2>/dev/null); \
+		printf "%-28s %10s %10s %8s\n" $$(basename $$run) "$${hold:-none}" "$${steps:-failed}" "$${early:-failed}"; \
+	done; \
+	if [ $$status -ne 0 ]; then cat build/drv_hold.log; echo "drv-hold: signoff sim failed"; exit 1; fi
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := ramp retention loop ret_entry periph sense snm read leakage drv

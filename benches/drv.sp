@@ -98,13 +98,16 @@ rqb15 xm.xarr.xr15c15.qb sw 1e15
 * ramp, 20 ns: the first ramp with RDY low, and the top of every ramp from 80 % of VDD. The first
 * ramp's cells start from the clear with both nodes low, and at sf_cold ten of them were still
 * undecided at 35 % of VDD, took 1 us steps there and held VDDA at 94.6 % of VDD.
-* latch, 5 ns: the exit's pre-bias (RET low until exit_n is up), the detector's sense node on its
-* way to the set inverter's trip, and SET moving
+* latch, 5 ns: the exit's pre-bias (RET low until exit_n is up), VDDA rising faster than about
+* 0.3 V/us on an exit, the detector's sense node on its way to the set inverter's trip, and SET
+* moving
 * fine, 2 ns: the end of the pre-bias (exit_arm near the NAND's trip, exit_n rising) and the 90 ns
 * after RDY rises, which hold the bitline clamps' release and the precharge
 * With the ready latch unforced (ramp_n low, SET low) a step of 20 ns or more over a fast move of
 * VDDA let Newton settle the latch in its other state, and RDY rose 0.35 us after RET fell with
-* VDDA at 0.44 V. Each condition therefore starts before its edge.
+* VDDA at 0.44 V. Each condition therefore starts before its edge. Once the pre-bias ends, VDDA
+* rises at up to about 3 V/us for a few hundred ns, and the low nodes, coupled to VDDA, rise with
+* it. Over steps of 50 to 70 ns there Newton put all 16 cells of the row on VDDA in one step.
 .param hold=20u
 vhold hold_time 0 dc {hold}
 vfirst first 0 dc 1
@@ -114,6 +117,9 @@ cret_late ret_late 0 1p
 brdy_copy rdy_copy 0 v = v(rdy)
 rrdy_late rdy_copy rdy_late 40k
 crdy_late rdy_late 0 1p
+bvdda_copy vdda_copy 0 v = v(xm.vdda)
+rvdda_late vdda_copy vdda_late 100k
+cvdda_late vdda_late 0 1p
 bslow slow 0 v = ((abs(v(ret) - v(ret_late)) > {0.1 * vdd}) || (v(ret) < {0.5 * vdd} && v(rdy) < {0.5 * vdd}))
 + ? sin(6.2832 * time / 1u) : 0
 rslow slow slow_load 1
@@ -123,6 +129,7 @@ bramp ramp 0 v = (v(ret) < {0.5 * vdd} && v(rdy) < {0.5 * vdd} && (v(first) > 0.
 rramp ramp ramp_load 1
 cramp ramp_load 0 1p
 blatch latch 0 v = ((v(ret) < {0.5 * vdd} && v(xm.hdr_on) > {0.5 * vdd} && v(xm.xsup.exit_n) < {0.95 * vdd})
++ || (v(ret) < {0.5 * vdd} && v(xm.vdda) - v(vdda_late) > 0.03)
 + || (v(xm.xsup.detect) > {0.5 * vdd} && v(xm.xsup.sense) > {0.1 * vdd} && v(xm.xsup.sense) < {0.6 * vdd})
 + || (v(xm.xsup.set) > {0.05 * vdd} && v(xm.xsup.set) < {0.95 * vdd}))
 + ? sin(6.2832 * time / 50n) : 0
