@@ -68,7 +68,7 @@ t_stop = samples[-1][5] + 100e-9
 lines += ["let timeouts = 0", "stop when time > 100n", f"tran 10n {t_stop:.12g} 0 {max_step(hold):.12g}", "alter rvddp 1e15"]
 lines += wait("first ramp", PD_FALL, first_check - 100e-9)
 lines += ["alter vfirst dc = 0"]
-for pattern, code, written, hold, restore, sample in samples:
+for pattern, code, written, start, restore, sample in samples:
     label = f"pattern {pattern} code {code}"
     lines += ["delete all", f"stop when time > {written:.12g}", "resume", "let last = length(time) - 1"]
     lines += row_mask(pattern) + [f'echo "wrote {label} mask $&mask"']
@@ -77,6 +77,6 @@ for pattern, code, written, hold, restore, sample in samples:
     lines += wait(label, restore, restore + TIMEOUT)
     lines += ["delete all", f"stop when time > {sample:.12g}", "resume", "let last = length(time) - 1",
               "let at = v(xm.vdda)[last]", f'echo "read {label} vdda $&at vdd {vdd:.6g}"']
-    lines += row_mask(pattern) + [f'echo "drv {label} held $&mask hold {hold:.12g} restore {restore:.12g}"']
+    lines += row_mask(pattern) + [f'echo "drv {label} held $&mask hold {start:.12g} restore {restore:.12g}"']
 lines += ["delete all", "resume", 'echo "rdy_timeouts = $&timeouts"']
 Path("drv_run.cmd").write_text("\n".join(lines) + "\n")
