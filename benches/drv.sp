@@ -146,9 +146,6 @@ set num_threads=1
 option klu
 * a low node near its DRV charges on 0.1 to 3 pA
 option abstol=1e-14
-* ngspice merges breakpoints closer than 5e-5 of the step limit unless minbreak is set, so with
-* the 2 ms limit of a 20 ms hold the pins' 0.5 ns edges and 10 ns cycles were lost and no write took
-option minbreak=1e-11
 * Every node gets 1e14 ohm to ground. Without it KLU finds the unpowered macro singular, the
 * operating points fall back to a pseudo-transient one, and the transient after that crawls.
 option rshunt=1e14

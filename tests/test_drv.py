@@ -381,3 +381,11 @@ def test_post_fails_without_its_waves(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "drv_q.txt").unlink()
     assert run_post(folder).returncode != 0
+
+
+def test_max_step_follows_the_hold_within_its_bounds():
+    assert drv.max_step(20e-6) == pytest.approx(2e-6)
+    assert drv.max_step(100e-6) == pytest.approx(10e-6)
+    assert drv.max_step(20e-3) == pytest.approx(20e-6)
+    with pytest.raises(MeasureError):
+        drv.max_step(0.0)

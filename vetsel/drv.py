@@ -151,14 +151,16 @@ PINS = ("vpd", "vclr", "vret", "vwe", "vclk", "vcsel0", "vcsel1", "vdin0", "vdin
 
 
 def max_step(hold):
-    """Step limit of the run: a tenth of the hold, and never under 1 us.
+    """Step limit of the run: a tenth of the hold, within 2 to 20 us.
 
     The deck's pace sources hold the step near 100 ns or less everywhere but in the quiet part of
-    the hold, so this limit only applies there.
+    the hold, so this limit only applies there. ngspice merges breakpoints closer than 5e-5 of the
+    limit, and with limits of 200 us and 2 ms (holds of 2 and 20 ms) the pins' edges were lost and
+    no write took, so the limit stops at 20 us.
     """
     if not hold > 0:
         raise MeasureError(f"hold {hold} s is not a time")
-    return max(1e-6, hold / 10)
+    return min(20e-6, max(2e-6, hold / 10))
 
 
 class Wave:
