@@ -166,7 +166,7 @@ def test_pwl_lines_fill_a_vector_one_element_a_line():
     wave = drv.Wave(0.0)
     wave.step(1e-6, 1.8)
     assert drv.pwl_lines("vret", wave) == ["let wave = vector(6)", "let wave[0] = 0", "let wave[1] = 0",
-                                           "let wave[2] = 1e-06", "let wave[3] = 0", "let wave[4] = 1.0005e-06",
+                                           "let wave[2] = 1e-06", "let wave[3] = 0", "let wave[4] = 1.001e-06",
                                            "let wave[5] = 1.8", "alter @vret[pwl] = wave"]
 
 
@@ -385,7 +385,7 @@ def test_post_fails_without_its_waves(tmp_path):
 
 def test_max_step_follows_the_hold_within_its_bounds():
     assert drv.max_step(20e-6) == pytest.approx(2e-6)
-    assert drv.max_step(100e-6) == pytest.approx(10e-6)
-    assert drv.max_step(20e-3) == pytest.approx(20e-6)
+    assert drv.max_step(50e-6) == pytest.approx(5e-6)
+    assert drv.max_step(20e-3) == pytest.approx(10e-6)
     with pytest.raises(MeasureError):
         drv.max_step(0.0)

@@ -137,7 +137,7 @@ def bracketed(codes, butterfly_mv):
 
 # TRANSIENT SCHEDULE
 
-EDGE = 500e-12
+EDGE = 1e-9
 CYCLE = 20e-9
 SETTLE = 4e-6  # RET high to the start of the hold
 HOLD = 20e-6
@@ -151,16 +151,17 @@ PINS = ("vpd", "vclr", "vret", "vwe", "vclk", "vcsel0", "vcsel1", "vdin0", "vdin
 
 
 def max_step(hold):
-    """Step limit of the run: a tenth of the hold, within 2 to 20 us.
+    """Step limit of the run: a tenth of the hold, within 2 to 10 us.
 
     The deck's pace sources hold the step near 100 ns or less everywhere but in the quiet part of
     the hold, so this limit only applies there. ngspice merges breakpoints closer than 5e-5 of the
-    limit, and with limits of 200 us and 2 ms (holds of 2 and 20 ms) the pins' edges were lost and
-    no write took, so the limit stops at 20 us.
+    limit. With limits of 200 us and 2 ms the pins' edges were lost and no write took, and with
+    20 us and 0.5 ns edges some writes missed their first groups, so the limit stops at 10 us and
+    no two corners of the pins lie closer than EDGE.
     """
     if not hold > 0:
         raise MeasureError(f"hold {hold} s is not a time")
-    return min(20e-6, max(2e-6, hold / 10))
+    return min(10e-6, max(2e-6, hold / 10))
 
 
 class Wave:
@@ -209,7 +210,7 @@ def schedule(codes, vdd, hold=HOLD):
                 waves["vcsel0"].step(now + CYCLE * group, vdd * (group & 1))
                 waves["vcsel1"].step(now + CYCLE * group, vdd * (group >> 1))
                 waves["vclk"].step(now + CYCLE * group + CYCLE / 2, vdd)
-                waves["vclk"].step(now + CYCLE * (group + 1) - EDGE, 0.0)
+                waves["vclk"].step(now + CYCLE * (group + 1) - 2 * EDGE, 0.0)
             # The code goes with WE's fall, so the two make one event for the solver.
             waves["vwe"].step(now + 4 * CYCLE + 5e-9, 0.0)
             for bit in range(5):
