@@ -5,7 +5,7 @@ CORNER ?= tt
 # a whole-macro run holds about 3 GB, so the parallel runs are bounded by memory as well as cores
 JOBS ?= $(shell awk -v cores=$$(nproc) '/MemTotal/ { jobs = int($$2 / 3400000); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all keyread test pytest signoff cells gds snm-fs drv crossings clear-order clean
+.PHONY: all keyread test pytest signoff cells gds snm-fs drv drv-hold crossings clear-order clean
 
 all: keyread
 
@@ -61,6 +61,23 @@ snm-fs: cells gds
 # DRV of the critical row against its butterflies, one run at the chosen corner
 drv: cells gds
 	$(SIGNOFF) sim $(CONFIG) drv --corner $(CORNER) --samples 0
+
+# transient DRV against the butterflies at four holds, tt and ss_cold, outside CI; the least hold that
+# agrees within one step at tt is the production hold
+DRV_HOLDS := 2e-5,2e-4,2e-3,2e-2
+DRV_SAMPLES ?= 0
+drv-hold: cells gds
+	@mkdir -p build
+	@$(SIGNOFF) sim $(CONFIG) drv --corner tt,ss_cold --samples $(DRV_SAMPLES) --at hold=$(DRV_HOLDS) -j 2 \
+		--out build/drv_hold > build/drv_hold.log 2>&1; status=$$?; \
+	printf "%-28s %10s %10s %8s\n" run hold_s err_steps rdy_early; \
+	for run in build/drv_hold/spec/drv/*/; do \
+		hold=$$(sed -n 's/^hold \([^ ]*\)$$/\1/p' $$run/run.log | head -n 1); \
+		steps=$$(sed -n 's/^err_steps = //p' $$run/post.log 2>/dev/null); \
+		early=$$(sed -n 's/^rdy_early = //p' $$run/post.log 2>/dev/null); \
+		printf "%-28s %10s %10s %8s\n" $$(basename $$run) "$${hold:-none}" "$${steps:-failed}" "$${early:-failed}"; \
+	done; \
+	if [ $$status -ne 0 ]; then cat build/drv_hold.log; echo "drv-hold: signoff sim failed"; exit 1; fi
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 # and the macro once at typical devices, 0 C and 1.98 V (design review T12)
