@@ -48,7 +48,8 @@ Pins
      - the whole row, held until the next read's sense enable
    * - RDY
      - out
-     - VDDA above about 97 % of VDD after a ramp; latched until PD or RET
+     - VDDA within 35 to 60 mV of VDD after a ramp, the trip set by temperature rather than by the
+       supply; latched until PD or RET
 
 Operation
 ---------
@@ -93,22 +94,69 @@ this datasheet, and the cases below show why.
      - A retention of 0.8 to 1.4 us leaves the header's gate above threshold before the exit's
        one-shot has armed, and RDY can then take 19 to 20 us at the slow corner (hand analysis).
    * - PD is high while VDD rises and until the first clear, and CLR rises at least 0.5 us after PD.
-     - The ready and regulator latches power up undefined with PD low. A clear that starts with PD
-       switches the VDDA clamp on before the header has turned off (hand analysis).
+     - The ready and regulator latches power up undefined with PD low. Raising PD and CLR together
+       from an active array (clear_order bench, tt, no mismatch, extracted array) drove 298 uA
+       through the header against 16 uA in this order, and 3.1 mA through the strong VDDA clamp
+       against 0.47 mA, and pulled the header's gate to -0.93 V, about 2.7 V across its oxide.
    * - Access inputs hold for at least 1 ns after CLK falls, and the first CLK rising edge comes at
        least 20 ns after RDY rises.
      - The input latches open as CLK falls. A cycle right after RDY opens a wordline onto bitlines
        still at VSS and destroys that row's retention data (hand analysis).
 
+DRV test
+--------
+
+For each pattern (all 1, then all 0) and each code from 31 down to 0, the tester writes the pattern,
+raises RET with CODE, waits 200 cycles for the settle, holds for HOLD cycles, lowers RET, waits for
+RDY and reads the 16 rows. At 50 MHz a code costs the write (1.28 us), the settle (4 us), the hold,
+the RDY wait (9.65 us at tt) and the reads (0.32 us), so the 64 codes of a test take 13.8 ms with a
+200 us hold and 1.28 s with a 20 ms hold.
+
+Near its DRV a cell's low node charges on picoamperes, so a 20 us hold reads nearly every cell at
+the 100 mV floor and carries no information about bias. The production hold is the least hold whose
+transient DRVs agree with the butterfly within one step at tt. It is not set yet: the hold study
+(make drv-hold) gave 3.31 steps at both 20 us and 200 us at tt, and its 2 ms and 20 ms runs are not
+yet valid.
+
 Layout
 ------
 
 The bitcell array is drawn by a short Magic Tcl script from the PDK's device generators under
-ordinary logic rules. Each 4.5 by 4.0 um cell is mirrored about its centre line, with its own
-substrate and n-well taps, and the cross-coupling is twisted so that q and qb see the same wiring.
-The cells are tiled 16 by 16 with mirrored neighbours. Wordlines, VSS and VDDA run on metal 1 and
-bitlines on metal 2. The array's extraction gives about 20 fF a wordline, 9.5 to 12.6 fF a bitline
-and 424 fF on VDDA.
+ordinary logic rules. Each 4.5 by 4.0 um cell is drawn as one half and its image turned 180 degrees
+about the cell's centre, so q and qb see the same wiring net by net. The pull-ups share an n-well
+band through the centre under a VDDA rail, the access and pull-down devices sit at opposite corners
+with a VSS rail at each edge, and a wordline track runs over each access gate. The cells are tiled
+16 by 16 with mirrored neighbours, so every inner cell sees the same surroundings from q and from
+qb. The array covers 4808 um2. Its extraction gives about 42 fF a wordline, 15 fF a bitline and
+577 fF on VDDA.
+
+The extracted couplings of an inner cell (xr7c7, signoff run of the array configuration on the
+redrawn layout) are equal for q and qb to 0.2 aF on every net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - q and qb each (aF)
+   * - VDDA
+     - 269.2
+   * - VSS
+     - 349.1
+   * - own wordline
+     - 138.4
+   * - own bitline
+     - 47.5
+   * - other bitline
+     - 2.0
+   * - each other
+     - 109.6
+   * - neighbouring cells
+     - 63.2
+   * - total
+     - 980.2
+
+The systematic skew of cell xr8c8 with no mismatch, powered up on the macro's ramp at tt, is
++0.25 mV toward 1 (cell_skew bench, extracted array, bracket +0.2 to +0.3 mV).
 
 .. image:: array_layout.png
 
