@@ -337,6 +337,42 @@ repairing them.
      - Minor
      - The datasheet requires PD high while VDD rises and until the first clear.
      - No run.
+   * - T1
+     - The drawn bitcell was not electrically symmetric: q saw 249 aF to VDDA against 228 aF for qb,
+       86 and 21 aF to the bitlines against 68 and 9 aF, and 60 against 67 aF to the wordline, so the
+       key leaned to 1 (uniformity 56.6 to 60.2 % at tt, extracted).
+     - Serious
+     - The cell is redrawn as its own image turned 180 degrees about its centre.
+     - Extracted inner cell: q and qb equal to 0.2 aF on every net (datasheet, Layout). Row cell_skew:
+       +0.25 mV at tt. The old macro bench on the redrawn array gave 47.3 to 51.2 % at tt (three
+       samples); the row uniformity is judged in the whole run. The array configuration passes DRC,
+       LVS and extraction, array_read_snm is 375.9 mV at ss_cold, read_access 2.99 ns at ss_cold
+       without mismatch, and the layout fault still fails LVS.
+   * - T2
+     - The 20 us DRV cannot agree with the butterfly, and the drv bench gave time-outs, early RDYs,
+       dips after RDY and posts that stopped on an open DRV, at 18 to 29 CPU minutes a run.
+     - Serious
+     - drv_agreement is out of reach (the lock's entry) and stays printed. The bench paces the exit
+       pre-bias, VDDA's steep rise after it, the top of every ramp and RDY's edge, runs at abstol
+       1e-14, and loads its pins with 1 ns edges so no write is lost to merged breakpoints. Each
+       artefact was replayed on a fine step and found to be the solver (failure notes).
+     - Rows drv_timeouts, drv_rdy_early and drv_rdy_dip, 0 and under 1 mV at tt and ss_cold with the
+       20 us hold without mismatch. The whole run judges them with mismatch. The bench still takes
+       12.5 to 14.6 CPU minutes a run, against 4 (pending list).
+   * - T3
+     - A 20 us production hold would select at random.
+     - Serious
+     - The production hold is the least hold of 20 us, 200 us, 2 ms and 20 ms that agrees within one
+       step at tt (make drv-hold).
+     - make drv-hold at tt: 3.31 steps at 20 us and at 200 us; the 2 ms and 20 ms runs are not valid
+       yet (an early RDY and dips of 60 to 153 mV), so the hold is open (pending list).
+   * - T4
+     - CI could not hold the rest of the specification: 587 CPU minutes and 88 minutes on 8 cores.
+     - Serious
+     - The macro bench starts from an active array, writes two rows and reads them back, and holds
+       the ramp rows. The ramp bench is gone, its exit rows held by ret_entry.
+     - Macro bench: 8.1 to 9.2 CPU minutes a run and 2.68 GB (plan 6). The whole run's time is in
+       the README. The drv bench is the largest remaining cost (pending list).
    * - T5
      - Leftovers of earlier turns: the entry timer of X1, the re-entry of Z3, the drv bench never
        run at the crossings, and the SNM check of R9 shown as not run although its run was recorded.
@@ -344,6 +380,11 @@ repairing them.
      - X1 as in its row. The datasheet requires RET low from an exit until RDY (Z3), which the
        controller must keep. R9's row gives its run.
      - X1 and R9 rows. Z3 stays on the pending list until the controller's bench asserts the rule.
+   * - T6
+     - The datasheet claimed that the twisted cross-coupling gave q and qb the same wiring.
+     - Minor
+     - The claim is gone, and the datasheet gives the extracted balance net by net and cell_skew.
+     - Datasheet, Layout.
    * - T7
      - The sense bench switched precharge on just before the split and left it on through SAE, so
        only 48 % of a 100 mV split reached the latch at ss_cold and sense_offset read about twice
@@ -353,6 +394,14 @@ repairing them.
      - Row sense_offset, 30 samples at ss_cold (schematic column, run of this change): sigma
        7.01 mV, limit 15 mV. At the four crossings without mismatch the offset is -1 mV, the
        sweep's 2 mV grid.
+   * - T8
+     - The macro bench raised PD and CLR together, which the datasheet forbids.
+     - Serious
+     - The macro bench raises CLR 0.5 us after PD, clears for 1.2 us and drops CLR 100 ns after PD.
+       A short bench (make clear-order) shows the forbidden order.
+     - clear_order bench at tt, no mismatch: 298 uA through the header and 3.1 mA through the strong
+       clamp, against 16 uA and 0.47 mA in the legal order, and the header's gate at -0.93 V. The
+       key-read rows come from the legal order in the whole run.
    * - T9
      - The ready detector trips a fixed n Vt ln 10 below VDD, not at 5 % of VDD.
      - Minor
@@ -372,12 +421,26 @@ repairing them.
      - The comment gives the mirror's ratio and current. The entry was rerun at ff_hot and at the
        crossings with the new hold of X1.
      - Row retention_settle, ret_entry bench, as in X1.
+   * - T12
+     - RDY pulsed to 1.93 V for 4 ns, 0.16 us after PD fell, at the tt models, 0 C and 1.98 V.
+     - Serious
+     - A replay of the old deck showed the solver crossing the weak clamp's release in one 2.2 ns
+       step with the latch's set input low; with 1 ns or 0.1 ns breakpoints RDY stayed under 1 mV.
+       The macro bench places 1 ns breakpoints for 0.5 us after PD falls. The circuit is unchanged.
+     - Row macro_rdy_early: 0 at tt, 0 C, 1.98 V (two samples) and at tt, ss_cold, ff_hot and
+       sf_cold on the old bitcell layout, but 1 at fs_hot sample 2, not yet replayed (pending list).
+       make crossings runs the macro at tt, 0 C, 1.98 V.
    * - U3
      - signoff's -j takes every core by default, and eight macro runs fill 24 GB.
      - Minor
      - The Makefile bounds -j by memory (3.4 GB a job) as well as by cores, and CI runs signoff
        through it.
      - .ci/run calls make test.
+   * - U4
+     - The CPU table's margin rested on cuts not yet timed.
+     - Minor
+     - Each bench is timed with /usr/bin/time.
+     - Timings in the pending list's run_budgets row and the README.
    * - E1
      - Leaving retention at code 0, VDDA fell 14 mV under the code within 2 ns of RET falling, and
        then about 15 mV again over the next 0.1 us, while the regulator was still on (ret_entry
