@@ -23,7 +23,9 @@ Results
 -------
 
 The sense and snm benches ran at all four corners (``signoff sim benches/crossings.toml sense snm``,
-schematic bitcell and column, before the array's layout key was set):
+schematic bitcell and column, before the array's layout key was set). The sense row was rerun
+after the sense bench was corrected to release precharge before the split, as in a read (design
+review T7):
 
 .. list-table::
    :header-rows: 1
@@ -33,10 +35,10 @@ schematic bitcell and column, before the array's layout key was set):
      - ff_hot_lv
      - ff_hot_rc_high
      - ss_cold_rc_low
-   * - sense, offset (mV, the sweep's 2 mV grid)
+   * - sense, offset (mV, the sweep's 2 mV grid), precharge released before the split
      - -1
-     - 1
-     - 1
+     - -1
+     - -1
      - -1
    * - snm, least read SNM of the critical row (mV)
      - 450.2
@@ -107,9 +109,16 @@ bench holds it, 62 CPU minutes in all). Every row that these benches hold was me
      - 0.15, yes
      - 0.23, yes
 
-The retention settle at ff_hot_rc_high, 3.83 us against the 4 us row, is the least margin found here.
-It is the entry timer's case of design review X1, which stays open. The drv bench has not run at
+The retention settle at ff_hot_rc_high, 3.83 us against the 4 us row, was the least margin found here.
+It was the entry timer's case of design review X1. With the hold ending on hdr_off instead, a rerun
+of the ret_entry bench at ff_hot_rc_high gave 3.85 us (extracted array of the old bitcell layout),
+so the margin stays thin and listed. The drv bench has not run at
 these corners yet, and it stays on the pending list.
+
+The macro bench ran at the tt models, 0 C and 1.98 V (``tt_cold_hv``, two samples, extracted array of
+the old bitcell layout), where a solver step once showed an early RDY (design review T12). With the
+breakpoints after PD falls it gave 0 errors, no early RDY, a ramp of 10.92 to 11.14 us, VDDA at
+least -10.1 mV and VDDA at RDY 98.2 to 98.8 % of VDD. ``make crossings`` now runs it there.
 
 The read SNM check of R9 (``make snm-fs``, 30 samples at fs_hot, schematic bitcell) gave a least lobe
 of 326.4 mV, with the least lobe's sigma 9.7 mV over the samples and each sample's mean lobe from
