@@ -86,8 +86,9 @@ On a fresh machine:
     make test     # the Python tests and signoff run on every configuration in signoff/
 
 `make test` is what `.ci/run` calls. `make snm-fs` runs the 30-sample read SNM check at fs_hot, `make drv`
-the DRV bench at one corner, and `make crossings` each block's shortest bench at the crossings of the
-specification's ranges (doc/crossings.rst).
+the DRV bench at one corner, `make drv-hold` the DRV bench at holds of 20 us to 20 ms at tt and
+ss_cold, `make clear-order` the forbidden entry to a clear (PD and CLR together), and `make crossings`
+each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst).
 
 ## Layout of the project
 
