@@ -33,22 +33,24 @@ DRV analysis are Python.
 ## Results
 
 The figures come from the whole `signoff run signoff/vetsel.toml` in `.ci/run` on a clean clone of
-commit 08303d2, with the drawn and extracted array in every bench that holds it, unless the row says
-otherwise. The
-other blocks are schematics with junction areas. Rows still open are listed, with their reasons, in
-`signoff/pending`.
+commit bc24a96, with the drawn and extracted array in every bench that holds it, unless the row says
+otherwise. The other blocks are schematics with junction areas. Rows still open are listed, with
+their reasons, in `signoff/pending`. That run ended in SIGNOFF FAIL, because main_all and
+ramp_vdda_min, met before, were missed on the redrawn bitcell; both are now on the pending list, and
+the later commits change only the pending list and the documents.
 
 | row | limit | corner | figure | source and run |
 |---|---|---|---|---|
-| main_tt, main_all | 0 errors | every corner, 2 samples (tt 3) | 0 in all 11 runs | extracted array, macro bench |
-| uniformity | 40 to 60 % | tt, 3 samples | not met: 56.6 to 60.2 % (60.16 % in sample 1), and the 45 to 55 % stretch is missed | extracted array, macro bench |
-| energy | at most 200 pJ | tt, 2 samples | 139.4 to 139.8 pJ | extracted array, macro bench |
-| read_access | at most 5 ns | ss_cold, 3 samples | 3.10 to 3.19 ns | extracted array, read bench |
-| read_snm | at least 120 mV | every corner, 10 samples | least 246.7 mV (sf_cold) | extracted bitcell, snm bench (the critical row's 16 cells), VDDA at 95 % of VDD |
-| retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | +5.07 mV (fs_hot), -3.29 mV (ff_hot) | schematic, retention bench |
-| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | 65.5 deg (ff_hot), 17.1 dB (ss_cold) | extracted array as load, loop bench |
-| pd_leakage | at most 100 nA | ff_hot | 0.70 nA with every access pin high | extracted array, leakage bench |
-| drv_agreement | 1 step | every corner, 2 samples | not met: 6.0 to 13.5 steps in 8 runs, 2 runs with a DRV left open; out of reach with a 20 us hold at tt and the cold corners | extracted bitcells, drv bench |
+| main_tt | 0 errors | tt, 2 samples | 0 | extracted array, macro bench |
+| main_all | 0 errors | every corner, 2 samples | not met: 27 and 25 at ff_hot (read-back of the rewritten rows), 0 elsewhere | extracted array, macro bench |
+| uniformity | 40 to 60 % | tt, 3 samples | 53.1, 46.5, 44.9 % (the 45 to 55 % stretch missed by sample 3) | extracted array, macro bench |
+| energy | at most 200 pJ | tt, 2 samples | 151.1 to 151.9 pJ | extracted array, macro bench |
+| read_access | at most 5 ns | ss_cold, 3 samples | 3.07 to 3.15 ns | extracted array, read bench |
+| read_snm | at least 120 mV | every corner, 10 samples | least 228.7 mV (sf_cold) | extracted bitcell, snm bench |
+| retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | +5.07 mV (fs_hot), -3.30 mV (ff_hot) | schematic, retention bench |
+| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | 64.1 deg (ff_hot), 17.9 dB (ss_cold) | extracted array as load, loop bench |
+| pd_leakage | at most 100 nA | ff_hot | 0.71 nA | extracted array, leakage bench |
+| drv_agreement | 1 step | every corner, 2 samples | not met, out of reach with the 20 us hold: 7.0 to 14.0 steps in six runs, four runs gave no figure | extracted bitcells, drv bench |
 | model_agreement, fhd_128, fhd_192 | | | not built | |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_slack_slow, ctrl_slack_fast | | | not built | |
 
@@ -56,22 +58,25 @@ The project's own rows, from the same run:
 
 | row | limit | figure |
 |---|---|---|
-| ramp_time | at most 16 us | 8.64 to 11.51 us |
-| ramp_vdda_min | at least -50 mV | -20.8 to -39.4 mV |
-| ramp_turnoff_max | at most 50 mV above VDD | 0.7 mV |
-| ramp_shape | at most 100 mV in 200 ns | 48.9 to 71.2 mV |
-| retention_exit | at most 16 us at ss_cold | 10.86 us |
-| rdy_level, rdy_level_exit | at least 90 % | 96.5 to 97.6 % |
-| retention_settle, retention_undershoot | 4 us, -8 mV | 2.66 to 3.44 us, at least +0.21 mV |
-| write_sf_cold, wordline_rise | writes, 0.6 ns | writes in every sample, 0.23 ns |
-| sense_split, sense_offset | at least 100 mV, sigma at most 15 mV | 1171 mV, 14.6 mV (30 samples at ss_cold) |
-| drv_timeouts | 0 | not met: 1 in fs_hot sample 2, 0 in the other nine decks, 2 runs gave no figure |
-| drv_rdy_early | 0 | not met: 2 at tt sample 2, 1 at fs_hot sample 2, 0 in the other seven decks |
+| ramp_time | at most 16 us | 8.50 to 11.53 us (macro bench) |
+| ramp_vdda_min | at least -50 mV | not met: -84.0 mV at tt sample 1, 8 of 10 runs under the limit |
+| ramp_shape | at most 100 mV in 200 ns | 48.4 to 73.6 mV |
+| rdy_level, rdy_level_exit | at least 90 % | 96.8 to 98.1 %, 96.6 to 97.6 % |
+| macro_rdy_early | 0 | 0 in every run |
+| ramp_turnoff_max | at most 50 mV above VDD | 0.7 mV (ret_entry bench) |
+| retention_exit | at most 16 us at ss_cold | 11.00 us |
+| retention_settle, retention_undershoot | 4 us, -8 mV | 2.77 to 3.56 us, at least +0.21 mV |
+| retention_exit_undershoot | at least -8 mV | not met: -6.4 to -15.5 mV (ff_hot) |
+| cell_skew | within 1 mV at tt | +0.25 mV |
+| write_sf_cold, wordline_rise | writes, 0.6 ns | writes in every run, 0.23 ns |
+| sense_split, sense_offset | at least 100 mV, sigma at most 15 mV | 975.8 mV, 7.01 mV (30 samples at ss_cold) |
+| drv_timeouts, drv_rdy_early, drv_rdy_dip | 0, 0, 20 mV | not valid: four of ten runs gave no figure |
 | pd_leakage_pins | at most 10 nA, every access pin high | under 1 fA (ff_hot) |
 
 The array (`signoff run signoff/array.toml`) passes DRC in KLayout and Magic, LVS and extraction, and
 its row array_read_snm gives 375.9 mV at worst (ss_cold, extracted, no mismatch). The bitcell is
-4.5 by 4.0 um and the array 4808 um2.
+4.5 by 4.0 um, drawn as its own image turned 180 degrees about its centre, and the array covers
+4808 um2. The whole run took 79 minutes on 8 cores and 467 CPU minutes.
 
 ## Tools and commands
 
