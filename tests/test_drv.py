@@ -227,7 +227,8 @@ def test_rdy_rises_count_rises_with_vdda_low():
     # 0.62 V lies far under the detector's trip near 95 % of VDD, 1.63 V (90.6 %) just over 90 %
     rises = [(1e-6, 0.62), (2e-6, 1.77), (3e-6, 1.63), (4e-6, 1.55)]
     assert drv.rdy_rises(*rdy_wave(rises), 1.8) == 2
-    assert drv.rdy_rises(*rdy_wave(rises[::-1][:1] + rises[:3]), 1.8) == 2
+    levels = [level for _, level in rises]
+    assert drv.rdy_rises(*rdy_wave(list(zip([start for start, _ in rises], levels[::-1]))), 1.8) == 2
     assert drv.rdy_rises(*rdy_wave(rises[1:3]), 1.8) == 0
     # a pulse of one time point still counts
     time, rdy, vdda = np.array([0.0, 1e-9, 2e-9]), np.array([0.0, 1.8, 0.0]), np.array([0.3, 0.3, 0.3])
@@ -244,6 +245,8 @@ def test_rdy_rises_reject_garbled_waves():
         drv.rdy_rises(time, rdy, vdda, 0.0)
     with pytest.raises(MeasureError):
         drv.rdy_rises(time[:1], rdy[:1], vdda[:1], 1.8)
+    with pytest.raises(MeasureError):
+        drv.rdy_rises(time[::-1], rdy, vdda, 1.8)
 
 
 def test_rdy_dips_take_the_largest_fall_after_a_rise():

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from vetsel.measure import MeasureError, crossings, retention_voltage
+from vetsel.measure import MeasureError, crossings, early_rises, retention_voltage
 from vetsel.production import CODES, FLOOR_MV, STEP_MV, code_mv
 
 NEAREST = 8
@@ -273,13 +273,9 @@ def rdy_rises(time, rdy, vdda, vdd, level=RDY_LEVEL):
     Every accepted time point of the run is in the waves, so a pulse that the solver took counts
     however short it is.
     """
-    time, rdy, vdda = (np.asarray(array, dtype=float) for array in (time, rdy, vdda))
     if not vdd > 0:
         raise MeasureError(f"VDD {vdd} V is not a supply")
-    if time.shape != rdy.shape or time.shape != vdda.shape:
-        raise MeasureError("RDY, VDDA and time must be equal arrays")
-    rises = crossings(time, rdy, vdd / 2, "rise")
-    return int(np.sum(np.interp(rises, time, vdda) < level * vdd))
+    return early_rises(time, rdy, vdda, vdd / 2, level * vdd)
 
 
 def rdy_dips(time, rdy, vdda, vdd, window=2e-6):
