@@ -115,8 +115,9 @@ the RDY wait (9.65 us at tt) and the reads (0.32 us), so the 64 codes of a test 
 Near its DRV a cell's low node charges on picoamperes, so a 20 us hold reads nearly every cell at
 the 100 mV floor and carries no information about bias. The production hold is the least hold whose
 transient DRVs agree with the butterfly within one step at tt. It is not set yet: the hold study
-(make drv-hold) gave 3.31 steps at both 20 us and 200 us at tt, and its 2 ms and 20 ms runs are not
-yet valid.
+(make drv-hold, drv bench at tt without mismatch, the 16 extracted cells of row 15, schematic
+periphery) gave 3.31 steps at both 20 us and 200 us, and its 2 ms and 20 ms runs are not yet
+valid.
 
 Layout
 ------

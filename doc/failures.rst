@@ -350,6 +350,12 @@ VDDA near the code. A replay of tt sample 2 with the same history gave RDY at 0.
 with the bench's steps, and at 8.80 us and 1.749 V with 2 ns steps over that edge. The bench now
 holds the step near 2 ns while exit_n rises, and the circuit is unchanged.
 
+With 20 ns steps through the rest of the pre-bias it came back: a 20.8 ns step 0.33 to 0.36 us after
+RET fell, as VDDA began to rise with the latch unforced, set it, and RDY rose 0.355 us after RET fell
+with VDDA at 0.44 V (tt, pattern 1 code 8, scratch copy of the bench). The same history replayed with
+steps of 0.75 ns or less gave RDY at 8.98 us and 1.750 V, with the sense node under 2.6 mV. The bench
+now holds the step near 5 ns through the whole pre-bias and 2 ns at its end.
+
 drv writes lost at the hot corners
 ----------------------------------
 
@@ -491,3 +497,38 @@ pulls the header's gate down through the Miller capacitor faster than the regula
 VDDA still reaches 15.5 mV under the code at ff_hot. Moving the bleeder's and sink's switches to
 reg_on was tried first, and VDDA then fell to 52 mV, because the bleeder stayed on against the
 pre-bias. The slow part is not fixed.
+
+Row cells pulled to VDDA after the exit's pre-bias
+--------------------------------------------------
+
+After exit_n rises VDDA climbs at up to about 3 V/us for a few hundred ns, and the cells' low nodes
+ride up with it to about 22 % of VDDA. On a 54 ns step there Newton put all 16 cells of row 15 at
+VDDA (drv bench, tt, 200 us hold, pattern 0 code 7, no mismatch), and the lower codes were lost with
+them. With the step held near 5 ns while VDDA rises faster than about 0.3 V/us, a rerun at the same
+corner and hold kept every cell at every code. The bench now paces on VDDA's slope.
+
+Writes lost to merged breakpoints in long holds
+-----------------------------------------------
+
+ngspice merges breakpoints that lie closer than 5e-5 of the step limit. With the step limit scaled
+to holds of 2 ms and 20 ms (200 us and 2 ms), the pins' 100 ps edges were merged away and no write
+took fully, and with a 20 us limit 3 of 21 writes missed their first column groups. Setting
+``option minbreak`` changed nothing. The pins now have 1 ns edges, no two of their corners lie
+closer than 1 ns, and the step limit stays at or under 10 us, after which every write of the 2 ms
+and 20 ms runs took.
+
+RDY at 87 % of VDD on a coarse exit ramp
+----------------------------------------
+
+With 100 ns steps over the top of the exit ramp RDY rose at 1.570 V (87 % of VDD) at tt, and every
+cell of the row read as lost at code 7 (scratch run of the drv bench). The top of every ramp is now
+paced at 20 ns.
+
+Clear that left rows holding their data at ff_hot
+-------------------------------------------------
+
+The whole run of commit bc24a96 gave 27 and 25 errors at ff_hot in the macro bench. Rows 9 to 15 of
+sample 2 powered up exactly as the checkerboard of the bench's active start, so the clear did not
+remove their data, although VDDA sat at 0 V through it, and rows 0 and 15 read the same checkerboard
+back after their writes. The same bench on the old bitcell layout gave 0 errors at ff_hot, so the
+redrawn cell is the suspect. The cause is not found, and main_all stays on the pending list.
