@@ -24,7 +24,8 @@ Pins
      - 0.8 V reference, loaded only in retention (about 1.8 uA at tt)
    * - IBIAS
      - in
-     - 1 uA into the pin, to an NMOS diode; its mirrors are cut in power-down
+     - 1 uA into the pin, to an NMOS diode; its mirrors are cut in power-down, but the pin still
+       takes the source's current in power-down
    * - CLK
      - in
      - access while high; held low outside access cycles
@@ -56,9 +57,10 @@ Operation
 
 A key read is power-down, a clear of at least 1 us, PD low, a wait for RDY, and 16 reads with CLK
 running only in those cycles. The VDDA clamp turns on with PD, and the clear pre-biases the header's
-gate at its threshold through a replica PMOS, so the header conducts as soon as PD falls and VDDA
-neither dips below ground nor waits on a dead slew. The bitlines stay clamped to VSS through every
-ramp and are precharged from the first access.
+gate at its threshold through a replica PMOS, so the header conducts as soon as PD falls and the
+ramp does not wait on a dead slew. VDDA still dips below ground within 1 ns of PD falling (-84.0 mV
+at tt in the whole run of commit bc24a96, extracted array), which is unmet and on the pending list.
+The bitlines stay clamped to VSS through every ramp and are precharged from the first access.
 
 A read raises the wordline at the clock's rising edge, and a replica bitline with two cell-like
 stacks fires the sense amplifiers and drops the wordline. A write drives one bitline of each of the
@@ -66,8 +68,9 @@ four selected columns low through the 4:1 column mux (column = 4 x CSEL + bit).
 
 In retention the header turns off on a slow edge, a 5 uA sink pulls VDDA to within 48 mV of the code,
 and the regulator (a folded-cascode OTA with a pfet_01v8_lvt pair, a PMOS pass device and a 2 uA
-bleeder) holds it. Leaving retention, the regulator stays on until RDY, so VDDA never falls below
-the code.
+bleeder) holds it. Leaving retention, the regulator stays on until RDY, but VDDA still falls under
+the code within 0.1 us of RET falling, by up to 15.5 mV at ff_hot and code 0 (ret_entry bench,
+extracted array, whole run of commit bc24a96), which is unmet and on the pending list.
 
 Sequencing
 ----------

@@ -452,3 +452,9 @@ repairing them.
        Miller capacitor faster than the regulator follows, and it is not fixed. Holding the bleeder
        on through the exit was tried and made it worse (52 mV).
      - Row retention_exit_undershoot (ret_entry bench, at least -8 mV), on the pending list.
+   * - D1
+     - The datasheet denied VDDA's dips at PD's fall and on exit, and omitted IBIAS's power-down
+       current.
+     - Minor
+     - The datasheet and README state them.
+     - Rows ramp_vdda_min, retention_exit_undershoot (pending).

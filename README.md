@@ -49,7 +49,7 @@ the later commits change only the pending list and the documents.
 | read_snm | at least 120 mV | every corner, 10 samples | least 228.7 mV (sf_cold) | extracted bitcell, snm bench |
 | retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | +5.07 mV (fs_hot), -3.30 mV (ff_hot) | schematic, retention bench |
 | loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | 64.1 deg (ff_hot), 17.9 dB (ss_cold) | extracted array as load, loop bench |
-| pd_leakage | at most 100 nA | ff_hot | 0.71 nA | extracted array, leakage bench |
+| pd_leakage | at most 100 nA | ff_hot | 0.71 nA (VDD and VREF, the IBIAS source on and not counted) | extracted array, leakage bench |
 | drv_agreement | 1 step | every corner, 2 samples | not met, out of reach with the 20 us hold: 7.0 to 14.0 steps in six runs, four runs gave no figure | extracted bitcells, drv bench |
 | model_agreement, fhd_128, fhd_192 | | | not built | |
 | ctrl_bench, ctrl_reset, ctrl_route, ctrl_slack_slow, ctrl_slack_fast | | | not built | |
