@@ -60,10 +60,16 @@ iload vdda 0 0
 * up. In the hold that output is at VDD and the resistor carries nothing.
 rhold high xret.done 10k
 
+* HELD DATA
+* Left free, the solver parks every cell at its balance point, drawing a crowbar current that no
+* hold has. At code 31 the cells are pushed into a checkerboard by sources that are idle once it
+* is held. At code 0 the cells lie under their DRV and are left free.
+vhold hold 0 0
+.include loop_state.inc
+
 * LOOP BREAK
-* The sense resistor is opened for AC only. The inductor keeps the DC loop closed and the
-* capacitor drives the OTA's sense input from the test source.
-lbreak vdda xret.sense 1t
+* The sense resistor is opened for AC only, through its ac resistance, so the DC loop is the
+* macro's. The capacitor drives the OTA's sense input from the test source.
 cbreak xret.sense vtest 1t
 vtest vtest 0 dc 0 ac 1
 
@@ -72,29 +78,42 @@ vtest vtest 0 dc 0 ac 1
 * past -180 degrees, so a second crossing cannot hide.
 .control
 set num_threads=1
-op
-let vh = v(vdd)
+option klu
+let vh = @vdd[dc]
 set vdd_value = $&vh
-alter r.xret.xrsense.rbody resistance=1e12
 save v(vdda) v(xret.sense)
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xarr.xr{$row}c{$col}_q) v(xarr.xr{$row}c{$col}_qb)
+  end
+end
 set pm_worst = 999
 set gm_worst = 999
+alter r.xret.xrsense.rbody ac=1e12
 foreach code 0 31
+  if $code = 31
+    alter vhold dc = 1
+    alter vc0 dc = $vdd_value
+    alter vc1 dc = $vdd_value
+    alter vc2 dc = $vdd_value
+    alter vc3 dc = $vdd_value
+    alter vc4 dc = $vdd_value
+  end
+
   foreach load 0 1e-6
-    if $code = 0
-      alter vc0 dc = 0
-      alter vc1 dc = 0
-      alter vc2 dc = 0
-      alter vc3 dc = 0
-      alter vc4 dc = 0
-    else
-      alter vc0 dc = $vdd_value
-      alter vc1 dc = $vdd_value
-      alter vc2 dc = $vdd_value
-      alter vc3 dc = $vdd_value
-      alter vc4 dc = $vdd_value
-    end
     alter iload dc = $load
+
+    * cell states in this case's operating point
+    op
+    let vd = v(vdda)
+    foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let qv = v(xarr.xr{$row}c{$col}_q)
+        let qbv = v(xarr.xr{$row}c{$col}_qb)
+        echo state code $code load $load row $row col $col q $&qv qb $&qbv vdda $&vd
+      end
+    end
+
     ac dec 40 10 1g
     let t = -v(vdda)/v(xret.sense)
     let tdb = db(t)
