@@ -88,11 +88,11 @@ bench holds it, 62 CPU minutes in all). Every row that these benches hold was me
      - +0.78, +0.23
      - +0.67, +0.21
      - +0.65, +0.09
-   * - loop phase margin (deg), gain margin (dB)
-     - 74.4, 19.6
-     - 73.1, 18.8
-     - 79.7, 16.4
-     - 65.7, 23.1
+   * - loop phase margin (deg), gain margin (dB), cells holding data at code 31
+     - 67.5, 21.9
+     - 65.7, 25.4
+     - 73.6, 22.6
+     - 59.6, 25.4
    * - power-down current (nA)
      - 0.46
      - 0.61
@@ -108,6 +108,9 @@ bench holds it, 62 CPU minutes in all). Every row that these benches hold was me
      - 0.18, yes
      - 0.15, yes
      - 0.23, yes
+
+The loop row comes from a rerun of the loop bench on commit c93adfe (``signoff sim
+benches/crossings.toml loop``), in which every cell held its data at code 31 at each corner.
 
 The retention settle at ff_hot_rc_high, 3.83 us against the 4 us row, was the least margin found here.
 It was the entry timer's case of design review X1. With the hold ending on hdr_off instead, a rerun

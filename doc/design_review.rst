@@ -15,7 +15,8 @@ The rows Z8 to Z12 come from a second review of the repairs and of the datasheet
 rules, made by reading the netlists and by hand analysis only. The rows T1 to T13 come from a review
 of the whole run of commit 08303d2 with the extracted bitcell's netlist and review decks of the drv
 case, and U3 and U4 from a review of the plan's changes that followed. The row E1 was found while
-repairing them.
+repairing them, and D1 and L1 by setting the documents and the loop bench against the project's own
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -458,3 +459,9 @@ repairing them.
      - Minor
      - The datasheet and README state them.
      - Rows ramp_vdda_min, retention_exit_undershoot (pending).
+   * - L1
+     - The loop bench parked all 256 cells at their balance point at code 31, a load that no hold
+       has.
+     - Minor
+     - Sources idle once held keep a checkerboard at code 31.
+     - Row loop_balanced_cells: 0 at every corner.

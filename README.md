@@ -36,8 +36,10 @@ The figures come from the whole `signoff run signoff/vetsel.toml` in `.ci/run` o
 commit bc24a96, with the drawn and extracted array in every bench that holds it, unless the row says
 otherwise. The other blocks are schematics with junction areas. Rows still open are listed, with
 their reasons, in `signoff/pending`. That run ended in SIGNOFF FAIL, because main_all and
-ramp_vdda_min, met before, were missed on the redrawn bitcell; both are now on the pending list, and
-the later commits change only the pending list and the documents.
+ramp_vdda_min, met before, were missed on the redrawn bitcell; both are now on the pending list. The
+loop bench was changed later so that the cells hold data at code 31, and its rows come from
+`signoff sim signoff/vetsel.toml loop` at the five corners on commit c93adfe. The other later
+commits change only the pending list and the documents.
 
 | row | limit | corner | figure | source and run |
 |---|---|---|---|---|
@@ -48,7 +50,7 @@ the later commits change only the pending list and the documents.
 | read_access | at most 5 ns | ss_cold, 3 samples | 3.07 to 3.15 ns | extracted array, read bench |
 | read_snm | at least 120 mV | every corner, 10 samples | least 228.7 mV (sf_cold) | extracted bitcell, snm bench |
 | retention_error_high, _low | within 10 mV | every corner, 30 samples, 3 sigma | +5.07 mV (fs_hot), -3.30 mV (ff_hot) | schematic, retention bench |
-| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | 64.1 deg (ff_hot), 17.9 dB (ss_cold) | extracted array as load, loop bench |
+| loop_phase_margin, loop_gain_margin | 45 deg, 10 dB | every corner | 56.8 deg (ff_hot, code 31, no load), 19.9 dB (ss_cold, code 0, 1 uA) | extracted array as load, loop bench on commit c93adfe |
 | pd_leakage | at most 100 nA | ff_hot | 0.71 nA (VDD and VREF, the IBIAS source on and not counted) | extracted array, leakage bench |
 | drv_agreement | 1 step | every corner, 2 samples | not met, out of reach with the 20 us hold: 7.0 to 14.0 steps in six runs, four runs gave no figure | extracted bitcells, drv bench |
 | model_agreement, fhd_128, fhd_192 | | | not built | |
@@ -68,6 +70,7 @@ The project's own rows, from the same run:
 | retention_settle, retention_undershoot | 4 us, -8 mV | 2.77 to 3.56 us, at least +0.21 mV |
 | retention_exit_undershoot | at least -8 mV | not met: -6.4 to -15.5 mV (ff_hot) |
 | cell_skew | within 1 mV at tt | +0.25 mV |
+| loop_balanced_cells | 0 cells at code 31 | 0 at every corner (loop bench on commit c93adfe) |
 | write_sf_cold, wordline_rise | writes, 0.6 ns | writes in every run, 0.23 ns |
 | sense_split, sense_offset | at least 100 mV, sigma at most 15 mV | 975.8 mV, 7.01 mV (30 samples at ss_cold) |
 | drv_timeouts, drv_rdy_early, drv_rdy_dip | 0, 0, 20 mV | not valid: four of ten runs gave no figure |
