@@ -460,8 +460,7 @@ runs.
      - The datasheet and README state them.
      - Rows ramp_vdda_min, retention_exit_undershoot (pending).
    * - L1
-     - The loop bench parked all 256 cells at their balance point at code 31, a load that no hold
-       has.
+     - The loop bench parked all 256 cells at balance at code 31, a load no hold has.
      - Minor
      - Sources idle once held keep a checkerboard at code 31.
-     - Row loop_balanced_cells: 0 at every corner.
+     - Row loop_balanced_cells: 0 at every corner (commit c93adfe, extracted array).
